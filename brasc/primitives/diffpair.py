@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# diffpair.py   AABBBBAA common-centroid PMOS pairs
+# ----------------------------------------------------------------------
+"""Each side is four fingers about a shared source, in the order
+AABBBBAA with one dummy at each end, so the centroids of A and B coincide.
+
+The n-well carries its own n+ ring on the common source, so the pair has
+no body effect; a p+ ring on vss surrounds the well.
+"""
+
+from dataclasses import dataclass
+
+from brasc.primitives.mos import Finger, Region
+from brasc.primitives.rowcell import RowPlan, build
+
+
+@dataclass(frozen=True)
+class PairSize:
+    name:    str
+    side_w:  int            # width of each side, nm
+    l:       int = 500
+
+
+SIZES = {
+    "s": PairSize("s", 2000),
+    "m": PairSize("m", 4000),
+    "l": PairSize("l", 8000),
+}
+
+PATTERN = "AABBBBAA"
+PORTS = ("ga", "gb", "da", "db", "s", "vss")
+
+
+def diffpair_cc(size_name):
+    size = SIZES[size_name]
+    dummy = Finger("MD", "s", size.l, "s", "s", dummy=True)
+    fingers, regions = [dummy], [Region("s"), Region("s")]
+    for index, side in enumerate(PATTERN):
+        gate, drain = ("ga", "da") if side == "A" else ("gb", "db")
+        # fingers alternate source-drain and drain-source along the strip
+        fingers.append(Finger(f"M{side}", gate, size.l, "s", drain))
+        regions.append(Region(drain if index % 2 == 0 else "s"))
+    fingers.append(dummy)
+    regions.append(Region("s"))
+
+    plan = RowPlan(
+        name=f"diffpair_cc_{size_name}", model="pfet_01v8", width=size.side_w // 4,
+        fingers=tuple(fingers), regions=tuple(regions), body="s",
+        top_nets=("s", "da", "db"), gate_nets=("ga", "gb"),
+        ring_net="s", outer_net="vss")
+    drawing, rails, _, outer = build(plan)
+
+    drawing.pin("ga", rails["ga"], "input")
+    drawing.pin("gb", rails["gb"], "input")
+    drawing.pin("da", rails["da"], "output")
+    drawing.pin("db", rails["db"], "output")
+    drawing.pin("s", rails["s"], "inout")
+    drawing.pin("vss", outer["bottom"], "inout", "ground")
+    for key, value in (("side_w_um", size.side_w / 1000), ("fingers_per_side", 4),
+                       ("finger_w_um", size.side_w / 4000), ("l_um", size.l / 1000), ("pattern", PATTERN)):
+        drawing.parameter(key, value)
+    return drawing.cell()

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------
+# rowcell.py   One finger row with met2 rails and guard rings
+# ----------------------------------------------------------------------
+"""The layout shared by the mirrors and the common-centroid pairs.
+
+Source and drain straps run up in met1 to met2 rails above the row, gate
+straps run down to met2 rails below it.  Straps of one kind all have the
+same length whatever rail they land on, so every device sees the same
+wiring.  Dummy gates reach the inner ring in li1.
+"""
+
+from dataclasses import dataclass
+
+from brasc.layout import sky130
+from brasc.layout.draw import M1_VIA_WIDTH, M2_VIA_WIDTH, Drawing, box_union, grow, via1
+from brasc.primitives import mos
+from brasc.primitives.guard import RING_WIDTH, draw_ring
+
+R = sky130.rule
+
+RAIL_WIDTH = 300
+RAIL_PITCH = RAIL_WIDTH + 200
+FIRST_TOP_RAIL = 400          # rail centre above the top of the strip
+FIRST_GATE_RAIL = 250         # rail centre below the gate contacts' met1
+
+# clearance from drawn layers to the inner edge of a ring
+CLEARANCE = {
+    "diff":  R("difftap.3") + 30,
+    "poly":  100,
+    "npc":   100,
+    "li1":   R("li.3") + 30,
+    "met1":  R("m1.2") + 60,
+    "nsdm":  200,
+    "psdm":  200,
+}
+
+
+@dataclass(frozen=True)
+class RowPlan:
+    name:      str
+    model:     str
+    width:     int
+    fingers:   tuple
+    regions:   tuple
+    body:      str
+    top_nets:  tuple
+    gate_nets: tuple
+    ring_net:  str
+    outer_net: str = ""
+    jumpers:   tuple = ()
+
+
+def ring_inner(drawing):
+    """The tightest box that keeps every drawn layer its clearance from a ring."""
+    boxes = [grow(rect.box, CLEARANCE[rect.layer]) for rect in drawing.rects if rect.layer in CLEARANCE]
+    return box_union(boxes)
+
+
+def rail(drawing, y, x0, x1):
+    half = RAIL_WIDTH // 2
+    return drawing.add("met2", x0, y - half, x1, y + half)
+
+
+def build(plan):
+    """Draw the row, its straps, rails and rings; return the drawing and the rails by net."""
+    drawing = Drawing(plan.name)
+    row = mos.draw_row(drawing, model=plan.model, width=plan.width, fingers=plan.fingers,
+                       regions=plan.regions, body=plan.body)
+    diff = row.diff
+
+    # rail heights
+    top_rail = {net: diff[3] + FIRST_TOP_RAIL + index * RAIL_PITCH for index, net in enumerate(plan.top_nets)}
+    head_bottom = diff[1] + mos.HEAD_M1[0]
+    gate_rail = {net: head_bottom - FIRST_GATE_RAIL - index * RAIL_PITCH
+                 for index, net in enumerate(plan.gate_nets)}
+
+    # source and drain straps, all of one length
+    via_reach = R("via.1a") // 2 + R("via.5a")
+    rail_end = M2_VIA_WIDTH // 2 + R("m2.5")
+    strap_top = max(top_rail.values()) + via_reach
+    for column in row.columns:
+        mos.column_m1(drawing, column, strap_top)
+        via1(drawing, column.x, top_rail[column.net])
+
+    # gate straps down to their rails, all of one length
+    strap_bottom = min(gate_rail.values()) - via_reach
+    for head in row.heads:
+        if not head.finger.dummy:
+            mos.head_m1(drawing, head, strap_bottom)
+            via1(drawing, head.x, gate_rail[head.finger.gate])
+
+    xs = [column.x for column in row.columns] + [head.x for head in row.heads if not head.finger.dummy]
+    reach = {net: (min(xs) - rail_end, max(xs) + rail_end) for net in list(top_rail) + list(gate_rail)}
+
+    # jumpers join a net's top and gate rails left of the row
+    m1_left = min(rect.x0 for rect in drawing.rects if rect.layer == "met1")
+    for index, net in enumerate(plan.jumpers):
+        x = m1_left - R("m1.2") - 60 - M1_VIA_WIDTH // 2 - index * (M1_VIA_WIDTH + 200)
+        via1(drawing, x, top_rail[net])
+        via1(drawing, x, gate_rail[net])
+        half = M1_VIA_WIDTH // 2
+        drawing.add("met1", x - half, gate_rail[net], x + half, top_rail[net])
+        reach[net] = (x - rail_end, reach[net][1])
+
+    # inner ring on the body net
+    inner = ring_inner(drawing)
+    implant = "p" if plan.model.startswith("nfet") else "n"
+    ring = draw_ring(drawing, implant, plan.ring_net, inner)
+    ring_box = grow(inner, RING_WIDTH)
+
+    # dummy gates tie to the inner ring in li1
+    for head in row.heads:
+        if head.finger.dummy:
+            drawing.add("li1", head.li[0], inner[1], head.li[2], head.li[1] + R("li.5"))
+
+    # rails; the ring net's rail lands on both sides of the ring
+    rails = {}
+    for net, y in list(top_rail.items()) + list(gate_rail.items()):
+        x0, x1 = reach[net]
+        if net == plan.ring_net:
+            x0, x1 = ring_box[0], ring_box[2]
+            via1(drawing, x0 + RING_WIDTH // 2, y)
+            via1(drawing, x1 - RING_WIDTH // 2, y)
+        rails.setdefault(net, rail(drawing, y, x0, x1))
+
+    # n-well and the outer substrate ring around a p-channel row
+    outer_ring = None
+    if implant == "n":
+        well = grow(ring_box, R("difftap.10"))
+        drawing.add_box("nwell", well)
+        outer_ring = draw_ring(drawing, "p", plan.outer_net, grow(well, R("difftap.11") + 20))
+
+    return drawing, rails, ring, outer_ring

@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------
+# test_cells.py   Drawn primitives against their own descriptions
+# ----------------------------------------------------------------------
+
+import re
+
+import klayout.db as kdb
+import pytest
+
+from brasc import build
+from brasc.layout import gds, sky130
+from brasc.netlist import spice
+
+NAMES = sorted(build.CELLS)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    cells = {}
+    for name in NAMES:
+        cell = build.make(name)
+        gds.write(cell, folder / f"{name}.gds")
+        cells[name] = (cell, folder / f"{name}.gds")
+    return cells
+
+
+def _gates(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("poly"))))
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("diff"))))
+    return (poly & diff).merged()
+
+
+def _pair(name):
+    layer = sky130.layer(name)
+    return layer.number, layer.drawing
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_spice_device_count_equals_drawn_gates(built, name):
+    cell, path = built[name]
+    lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
+    assert len(lines) == _gates(path).count()
+    assert len(lines) == len(cell.devices)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_port_is_labelled_once(built, name):
+    cell, path = built[name]
+    labels = [text for text, *_ in gds.read_labels(path)]
+    assert sorted(labels) == sorted(cell.ports)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cell_carries_a_ring_on_a_supply_port(built, name):
+    cell, _ = built[name]
+    supplies = {pin.net for pin in cell.pins if pin.use in ("power", "ground")}
+    assert any(ring.net in supplies for ring in cell.rings)
+
+
+def _centroid(cell, prefix):
+    indices = [index for index, device in enumerate(cell.devices) if device.name.startswith(prefix)]
+    return sum(indices) / len(indices)
+
+
+@pytest.mark.parametrize("size", "sml")
+def test_pair_sides_share_a_centroid(built, size):
+    cell, _ = built[f"diffpair_cc_{size}"]
+    assert _centroid(cell, "MA_") == _centroid(cell, "MB_")
+    order = "".join(device.name[1] for device in cell.devices if device.name[1] in "AB")
+    assert order == "AABBBBAA"
+
+
+@pytest.mark.parametrize("size", "ml")
+def test_mirror_branches_share_a_centroid(built, size):
+    cell, _ = built[f"mirror_ncas_{size}"]
+    assert _centroid(cell, "M1_") == _centroid(cell, "M2_")
+
+
+@pytest.mark.parametrize("size, ratio", [("s", 1), ("m", 2), ("l", 4)])
+def test_mirror_ratio_in_drawn_widths(built, size, ratio):
+    cell, _ = built[f"mirror_ncas_{size}"]
+    width = {prefix: sum(d.w for d in cell.devices if d.name.startswith(prefix)) for prefix in ("M1_", "M2_")}
+    assert width["M2_"] == ratio * width["M1_"]
+    assert cell.parameter("ratio") == ratio
+
+
+@pytest.mark.parametrize("size, side", [("s", 2000), ("m", 4000), ("l", 8000)])
+def test_pair_side_width(built, size, side):
+    cell, _ = built[f"diffpair_cc_{size}"]
+    assert sum(d.w for d in cell.devices if d.name.startswith("MA_")) == side
+    assert sum(d.w for d in cell.devices if d.name.startswith("MB_")) == side
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_dummies_are_fully_tied(built, name):
+    cell, _ = built[name]
+    dummies = [device for device in cell.devices if device.dummy]
+    assert len(dummies) == 2
+    for device in dummies:
+        assert len(set(device.nets)) == 1
+
+
+@pytest.mark.parametrize("size", "sml")
+def test_pair_well_ring_on_source_inside_a_supply_ring(built, size):
+    cell, _ = built[f"diffpair_cc_{size}"]
+    rings = {ring.implant: ring for ring in cell.rings}
+    assert rings["n"].net == "s"
+    assert rings["p"].net == "vss"
+    inner, outer = rings["n"].outer, rings["p"].outer
+    assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]
+    assert {device.net("b") for device in cell.devices} == {"s"}
