@@ -21,7 +21,7 @@ class MirrorSize:
     unit:      int          # unit width, nm
     ratio:     int
     pattern:   str          # A reference unit, B output unit
-    mirror_l:  int = 1000
+    mirror_l:  int = 2000
     cascode_l: int = 500
 
 
