@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives
 
-.PHONY: all views fresh test
+.PHONY: all views fresh rings test
 
 all: views
 
@@ -16,11 +16,16 @@ views:
 fresh:
 	$(PYTHON) -m brasc.build --gds build/gds --views build/views
 
+# guard-ring rule check on every built cell
+rings: fresh
+	$(PYTHON) -m brasc.rings build/gds/*.gds
+
 # Every step runs even after a failure, so the pending list is always printed.
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR.
 test: fresh
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(PYTHON) -m brasc.rings build/gds/*.gds || status=1; \
 	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run signoff/$$config.toml || status=1; \

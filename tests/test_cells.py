@@ -12,6 +12,7 @@ from brasc.layout import gds, sky130
 from brasc.netlist import spice
 
 NAMES = sorted(build.CELLS)
+WITH_DEVICES = [name for name in NAMES if build.make(name).devices]
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +55,7 @@ def test_every_port_is_labelled_once(built, name):
     assert sorted(labels) == sorted(cell.ports)
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", WITH_DEVICES)
 def test_cell_carries_a_ring_on_a_supply_port(built, name):
     cell, _ = built[name]
     supplies = {pin.net for pin in cell.pins if pin.use in ("power", "ground")}
@@ -74,15 +75,17 @@ def test_pair_sides_share_a_centroid(built, size):
     assert order == "AABBBBAA"
 
 
+@pytest.mark.parametrize("kind", ["ncas", "pcas"])
 @pytest.mark.parametrize("size", "ml")
-def test_mirror_branches_share_a_centroid(built, size):
-    cell, _ = built[f"mirror_ncas_{size}"]
+def test_mirror_branches_share_a_centroid(built, kind, size):
+    cell, _ = built[f"mirror_{kind}_{size}"]
     assert _centroid(cell, "M1_") == _centroid(cell, "M2_")
 
 
+@pytest.mark.parametrize("kind", ["ncas", "pcas"])
 @pytest.mark.parametrize("size, ratio", [("s", 1), ("m", 2), ("l", 4)])
-def test_mirror_ratio_in_drawn_widths(built, size, ratio):
-    cell, _ = built[f"mirror_ncas_{size}"]
+def test_mirror_ratio_in_drawn_widths(built, kind, size, ratio):
+    cell, _ = built[f"mirror_{kind}_{size}"]
     width = {prefix: sum(d.w for d in cell.devices if d.name.startswith(prefix)) for prefix in ("M1_", "M2_")}
     assert width["M2_"] == ratio * width["M1_"]
     assert cell.parameter("ratio") == ratio
@@ -95,7 +98,7 @@ def test_pair_side_width(built, size, side):
     assert sum(d.w for d in cell.devices if d.name.startswith("MB_")) == side
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", WITH_DEVICES)
 def test_dummies_are_fully_tied(built, name):
     cell, _ = built[name]
     dummies = [device for device in cell.devices if device.dummy]
@@ -113,3 +116,43 @@ def test_pair_well_ring_on_source_inside_a_supply_ring(built, size):
     inner, outer = rings["n"].outer, rings["p"].outer
     assert outer[0] < inner[0] and outer[1] < inner[1] and outer[2] > inner[2] and outer[3] > inner[3]
     assert {device.net("b") for device in cell.devices} == {"s"}
+
+
+# ----------------------------------------------------------------------
+# Cells with no device
+# ----------------------------------------------------------------------
+
+# signoff's lvs refuses a schematic with no device, so these cases stand in
+# for it on the ring and tap-row cells: every tap shape is on the net of the
+# one labelled port, and each port's net holds tap.
+
+DEVICELESS = [name for name in NAMES if name.startswith(("guardring_", "subrow_"))]
+
+
+@pytest.mark.parametrize("name", DEVICELESS)
+def test_every_tap_is_on_its_labelled_port(built, name):
+    from brasc import rings
+
+    cell, path = built[name]
+    layout, top = rings.load(path)
+    layers = rings._layers(layout, top)
+    nets = rings.Nets(layers, rings._labels(layout, top))
+    found = set()
+    for implant in ("ptap", "ntap"):
+        for index in range(len(nets.polygons[implant])):
+            names = nets.names((implant, index))
+            assert len(names) == 1, f"{name}: a {implant} shape is on {names or 'no labelled net'}"
+            found.add(names[0])
+    assert found == set(cell.ports)
+
+
+@pytest.mark.parametrize("name", [name for name in DEVICELESS if name.startswith("subrow_")])
+def test_tap_row_is_contacted_along_its_length(built, name):
+    cell, _ = built[name]
+    tap = next(rect for rect in cell.rects if rect.layer == "tap")
+    licons = sorted(rect.x0 for rect in cell.rects if rect.layer == "licon")
+    mcons = sorted(rect.x0 for rect in cell.rects if rect.layer == "mcon")
+    pitch = 2 * sky130.rule("licon.1") + sky130.rule("licon.2")
+    assert licons[0] - tap.x0 <= pitch and tap.x1 - licons[-1] <= pitch
+    assert max(b - a for a, b in zip(licons, licons[1:])) <= pitch
+    assert len(mcons) >= len(licons) // 2
