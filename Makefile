@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives
 
-.PHONY: all views fresh rings test
+.PHONY: all views fresh rings datasheets test
 
 all: views
 
@@ -19,6 +19,12 @@ fresh:
 # guard-ring rule check on every built cell
 rings: fresh
 	$(PYTHON) -m brasc.rings build/gds/*.gds
+
+# figure tables for the datasheets, from a fresh sign-off run
+datasheets: fresh
+	@for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml && $(PYTHON) -m brasc.datasheet $$config || exit 1; \
+	done
 
 # Every step runs even after a failure, so the pending list is always printed.
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR.

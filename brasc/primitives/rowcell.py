@@ -108,6 +108,13 @@ def build(plan):
     ring = draw_ring(drawing, implant, plan.ring_net, inner)
     ring_box = grow(inner, RING_WIDTH)
 
+    # Straps of the ring net run on into the ring's top side, so each source
+    # reaches the ring directly rather than along the length of its rail.
+    for column in row.columns:
+        if column.net == plan.ring_net:
+            half = M1_VIA_WIDTH // 2
+            drawing.add("met1", column.x - half, strap_top, column.x + half, inner[3] + RING_WIDTH // 2)
+
     # dummy gates tie to the inner ring in li1
     for head in row.heads:
         if head.finger.dummy:

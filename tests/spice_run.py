@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------
+# spice_run.py   ngspice runs for the cross-check tests
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+LIBRARY = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+
+CORNERS = {"tt": (1.8, 27), "ss": (1.62, 85), "ff": (1.98, -40)}
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not finish cleanly."""
+
+
+def header(corner, cells):
+    """Models, temperature, supply and the committed views of the named cells."""
+    vdd, temp = CORNERS[corner]
+    lines = [f".lib {LIBRARY} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".include {ROOT / 'views' / (cell + '.spice')}" for cell in cells]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run"):
+    """Run a deck in batch mode on one thread; return what it printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on the PATH")
+    if not LIBRARY.is_file():
+        raise SpiceError(f"missing model library {LIBRARY}")
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?m)^\s*Error\b|simulation interrupted|no simulations run|checkvalid", output, re.I):
+        raise SpiceError(f"ngspice failed on {path}:\n{output[-2000:]}")
+    return output
+
+
+def values(output, name):
+    """Every number printed as 'name = number', in order."""
+    found = [float(value) for value in re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)]
+    if not found:
+        raise SpiceError(f"ngspice printed no value for {name}")
+    return found
+
+
+def bench(path, corner, cells, folder):
+    """A bench deck as signoff runs it, on the schematic views instead of the extraction."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    deck = lines[0] + "\n" + header(corner, cells) + "\n".join(lines[1:]) + "\n"
+    return run(deck, folder, pathlib.Path(path).stem)
