@@ -10,7 +10,7 @@ import pytest
 
 from brasc import build, rings
 from brasc.layout import gds
-from cases import ring_layouts as layouts
+from tests.cases import ring_layouts as layouts
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 NAMES = sorted(build.CELLS)
