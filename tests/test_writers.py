@@ -92,3 +92,18 @@ def test_lef_refuses_a_cell_away_from_the_origin():
     cell = Cell("away", rects=(rect,), pins=(Pin("a", rect),))
     with pytest.raises(CellError, match="not the origin"):
         lef.text(cell, "header")
+
+
+def test_spice_lines_of_fixed_and_length_only_devices():
+    from brasc.layout.shapes import Device
+    bar = Rect("met1", 0, 0, 1000, 300)
+    devices = (
+        Device("R1", "res_xhigh_po_0p35", (("r0", "a"), ("r1", "b"), ("sub", "vss")), 0, 4000),
+        Device("Q1", "pnp_05v5_W3p40L3p40", (("c", "vss"), ("b", "vss"), ("e", "a"))),
+        Device("C1", "cap_mim_m3_1", (("c0", "a"), ("c1", "b")), 5000, 5000),
+    )
+    cell = Cell("mixed", rects=(bar,), devices=devices, pins=(Pin("a", bar),))
+    text = spice.text(cell, "header")
+    assert "XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=4" in text
+    assert "XQ1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40\n" in text
+    assert "XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5" in text

@@ -163,10 +163,26 @@ def rule(name):
 
 # Kit models and their terminal order in the kit's subcircuits
 MODELS = {
-    "nfet_01v8":     ("d", "g", "s", "b"),
-    "nfet_01v8_lvt": ("d", "g", "s", "b"),
-    "pfet_01v8":     ("d", "g", "s", "b"),
-    "cap_mim_m3_1":  ("c0", "c1"),
-    "pnp_05v5":      ("c", "b", "e"),
-    "res_xhigh_po":  ("r0", "r1", "b"),
+    "nfet_01v8":            ("d", "g", "s", "b"),
+    "nfet_01v8_lvt":        ("d", "g", "s", "b"),
+    "pfet_01v8":            ("d", "g", "s", "b"),
+    "cap_mim_m3_1":         ("c0", "c1"),
+    "res_xhigh_po_0p35":    ("r0", "r1", "sub"),
+    "res_xhigh_po_0p69":    ("r0", "r1", "sub"),
+    "res_xhigh_po_1p41":    ("r0", "r1", "sub"),
+    "pnp_05v5_W0p68L0p68":  ("c", "b", "e"),
+    "pnp_05v5_W3p40L3p40":  ("c", "b", "e"),
+}
+
+# what the SPICE line gives besides the nets: width and length, length only, or nothing
+SIZING = {
+    "nfet_01v8":            "mos",
+    "nfet_01v8_lvt":        "mos",
+    "pfet_01v8":            "mos",
+    "cap_mim_m3_1":         "wl",
+    "res_xhigh_po_0p35":    "l",
+    "res_xhigh_po_0p69":    "l",
+    "res_xhigh_po_1p41":    "l",
+    "pnp_05v5_W0p68L0p68":  "fixed",
+    "pnp_05v5_W3p40L3p40":  "fixed",
 }

@@ -11,12 +11,15 @@ def _um(nm):
 
 def _device_line(device):
     nets = " ".join(device.nets)
-    model = sky130.KIT_PREFIX + device.model
-    if device.model in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"):
-        return f"X{device.name} {nets} {model} w={_um(device.w)} l={_um(device.l)} nf=1"
-    if device.model == "cap_mim_m3_1":
-        return f"X{device.name} {nets} {model} w={_um(device.w)} l={_um(device.l)}"
-    raise ValueError(f"device {device.name}: no SPICE form for {device.model}")
+    line = f"X{device.name} {nets} {sky130.KIT_PREFIX + device.model}"
+    sizing = sky130.SIZING[device.model]
+    if sizing == "mos":
+        return f"{line} w={_um(device.w)} l={_um(device.l)} nf=1"
+    if sizing == "wl":
+        return f"{line} w={_um(device.w)} l={_um(device.l)}"
+    if sizing == "l":
+        return f"{line} l={_um(device.l)}"
+    return line
 
 
 def _subckt(cell, written, lines):
