@@ -4,6 +4,8 @@
 
 import pytest
 
+from brasc import build
+from brasc.layout import gds
 from brasc.layout.shapes import Cell, Device, Pin, Rect
 
 
@@ -16,3 +18,15 @@ def small_cell():
     device = Device("M1", "nfet_01v8", (("d", "b"), ("g", "a"), ("s", "vss"), ("b", "vss")), 500, 150)
     return Cell("small", rects=(left, right, strap), devices=(device,),
                 pins=(Pin("b", right, "output"), Pin("a", left, "input")))
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every listed cell, described and written to GDS once for the session."""
+    folder = tmp_path_factory.mktemp("built")
+    cells = {}
+    for name in build.CELLS:
+        cell = build.make(name)
+        gds.write(cell, folder / f"{name}.gds")
+        cells[name] = (cell, folder / f"{name}.gds")
+    return cells

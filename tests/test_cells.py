@@ -15,17 +15,6 @@ NAMES = sorted(build.CELLS)
 WITH_DEVICES = [name for name in NAMES if build.make(name).devices]
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cells")
-    cells = {}
-    for name in NAMES:
-        cell = build.make(name)
-        gds.write(cell, folder / f"{name}.gds")
-        cells[name] = (cell, folder / f"{name}.gds")
-    return cells
-
-
 def _gates(path):
     layout = kdb.Layout()
     layout.read(str(path))

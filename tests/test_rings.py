@@ -205,17 +205,6 @@ def test_unreadable_input_fails(tmp_path, make, words):
 # Built cells and the command line
 # ----------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("built")
-    paths = {}
-    for name in NAMES:
-        cell = build.make(name)
-        gds.write(cell, folder / f"{name}.gds")
-        paths[name] = (cell, folder / f"{name}.gds")
-    return paths
-
-
 @pytest.mark.parametrize("name", NAMES)
 def test_built_cell_passes(built, name):
     _, path = built[name]
