@@ -14,8 +14,13 @@ Two commands are the whole set-up.
     make          # builds every cell: GDS into build/gds, SPICE and LEF into views/
     make test     # pytest, then every signoff run, then prints signoff/pending
 
-`make test` fails on any test failure and on SIGNOFF FAIL or SIGNOFF ERROR.
-`.ci/run` installs the Python packages and calls `make test` on a clean clone.
+`make test` fails on any test failure, on a cell that fails the guard-ring
+rule check, and on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Python
+packages and calls `make test` on a clean clone.
+
+Two more targets serve the datasheets. `make rings` runs the guard-ring rule
+check alone, and `make datasheets` runs every sign-off configuration and
+writes its figure table, `doc/NAME_figures.rst`, from the run's values.
 
 ## 2. Tools
 
