@@ -13,6 +13,8 @@ from brasc.netlist import spice
 
 NAMES = sorted(build.CELLS)
 WITH_DEVICES = [name for name in NAMES if build.make(name).devices]
+# cells whose devices, if any, are all transistors; the pnp arrays are checked in test_pnp.py
+GATES_ONLY = [name for name in NAMES if all("fet" in device.model for device in build.make(name).devices)]
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +42,7 @@ def _pair(name):
     return layer.number, layer.drawing
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", GATES_ONLY)
 def test_spice_device_count_equals_drawn_gates(built, name):
     cell, path = built[name]
     lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
@@ -98,7 +100,7 @@ def test_pair_side_width(built, size, side):
     assert sum(d.w for d in cell.devices if d.name.startswith("MB_")) == side
 
 
-@pytest.mark.parametrize("name", WITH_DEVICES)
+@pytest.mark.parametrize("name", [name for name in WITH_DEVICES if name in GATES_ONLY])
 def test_dummies_are_fully_tied(built, name):
     cell, _ = built[name]
     dummies = [device for device in cell.devices if device.dummy]

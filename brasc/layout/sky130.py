@@ -124,6 +124,7 @@ RULES = {
     "m1.4":       Rule(30,    "magic",   "met1.4",      "met1 enclosure of mcon"),
     "m1.5":       Rule(60,    "magic",   "met1.5",      "met1 enclosure of mcon, one direction"),
     "m1.6":       Rule(83000, "magic",   "met1.6",      "met1 area"),
+    "m1.3ab":     Rule(280,   "klayout", "m1.3ab",      "met1 spacing where either side is wider than 3 um"),
     "via.1a":     Rule(150,   "klayout", "via.1a_a",    "via size"),
     "via.2":      Rule(170,   "klayout", "via.2",       "via spacing"),
     "via.4a":     Rule(55,    "klayout", "via.4a",      "met1 enclosure of via"),
