@@ -8,6 +8,7 @@ import sys
 
 from brasc.layout import gds
 from brasc.netlist import lef, spice
+from brasc.primitives.capmim import capmim_array
 from brasc.primitives.diffpair import diffpair_cc
 from brasc.primitives.guardring import guardring, subrow
 from brasc.primitives.mirror import mirror_ncas, mirror_pcas
@@ -20,6 +21,7 @@ CELLS = {
     **{f"diffpair_cc_{size}": (diffpair_cc, size) for size in "sml"},
     **{f"guardring_{size}": (guardring, size) for size in "sml"},
     **{f"subrow_{size}": (subrow, size) for size in "sml"},
+    **{f"capmim_array_{size}": (capmim_array, size) for size in "sml"},
 }
 
 

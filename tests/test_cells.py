@@ -35,6 +35,13 @@ def _gates(path):
     return (poly & diff).merged()
 
 
+def _mim_plates(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("capm")))).merged()
+
+
 def _pair(name):
     layer = sky130.layer(name)
     return layer.number, layer.drawing
@@ -44,7 +51,7 @@ def _pair(name):
 def test_spice_device_count_equals_drawn_gates(built, name):
     cell, path = built[name]
     lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
-    assert len(lines) == _gates(path).count()
+    assert len(lines) == _gates(path).count() + _mim_plates(path).count()
     assert len(lines) == len(cell.devices)
 
 
@@ -98,7 +105,7 @@ def test_pair_side_width(built, size, side):
     assert sum(d.w for d in cell.devices if d.name.startswith("MB_")) == side
 
 
-@pytest.mark.parametrize("name", WITH_DEVICES)
+@pytest.mark.parametrize("name", [name for name in WITH_DEVICES if name.startswith(("mirror_", "diffpair_"))])
 def test_dummies_are_fully_tied(built, name):
     cell, _ = built[name]
     dummies = [device for device in cell.devices if device.dummy]

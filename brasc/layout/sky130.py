@@ -141,6 +141,25 @@ RULES = {
     "m3.1":       Rule(300,   "klayout", "m3.1",        "met3 width"),
     "m3.2":       Rule(300,   "klayout", "m3.2",        "met3 spacing"),
     "m3.4":       Rule(65,    "klayout", "m3.4",        "met3 enclosure of via2"),
+    # MIM capacitor, via3 and metal 4
+    "capm.1":     Rule(1000,  "klayout", "capm.1",      "capm width"),
+    "capm.2a":    Rule(840,   "klayout", "capm.2a",     "capm spacing"),
+    "capm.2b":    Rule(1200,  "klayout", "capm.2b",     "spacing of met3 bottom plates"),
+    "capm.2b_a":  Rule(1200,  "klayout", "capm.2b_a",   "bottom plate to other met3 spacing"),
+    "capm.3":     Rule(140,   "klayout", "capm.3",      "met3 enclosure of capm"),
+    "capm.4":     Rule(140,   "klayout", "capm.4",      "capm enclosure of via3"),
+    "capm.5":     Rule(140,   "klayout", "capm.5",      "capm to via3 spacing"),
+    "capm.8":     Rule(100,   "magic",   "capm.8",      "via2 contact to capm spacing, cut grown by via2.4"),
+    "capm.11":    Rule(1340,  "magic",   "capm.11",     "capm to unrelated met3 spacing, as Magic checks it"),
+    "capm.11_a":  Rule(500,   "klayout", "capm.11",     "capm to unrelated met3 spacing, as the KLayout deck checks it"),
+    "m3.3cd":     Rule(400,   "klayout", "m3.3cd",      "spacing to met3 wider than 3 um"),
+    "via3.1":     Rule(200,   "klayout", "via3.1_a",    "via3 size"),
+    "via3.2":     Rule(200,   "klayout", "via3.2",      "via3 spacing"),
+    "via3.4":     Rule(60,    "klayout", "via3.4",      "met3 enclosure of via3"),
+    "via3.5":     Rule(90,    "klayout", "via3.5",      "met3 enclosure of via3, two adjacent edges"),
+    "m4.1":       Rule(300,   "klayout", "m4.1",        "met4 width"),
+    "m4.2":       Rule(300,   "klayout", "m4.2",        "met4 spacing"),
+    "m4.3":       Rule(65,    "klayout", "m4.3",        "met4 enclosure of via3"),
 }
 
 # Nitride poly cut around a poly contact, as Magic's GDS output grows it
