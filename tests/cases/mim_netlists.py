@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------
+# mim_netlists.py   Small extracted-style netlists for the caparrays bench
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+CONTINUOUS = PDK / "libs.tech" / "combined" / "continuous"
+LIBRARY = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# one unit as the arrays draw it, and its capacitance at the nominal models
+W, L = 4.2, 3.3
+UNIT = 2e-15 * (W + 0.15) * (L + 0.15)
+
+ARRAYS = {
+    "capmim_array_s": (("ta", "ba", 1), ("tb", "bb", 5)),
+    "capmim_array_m": (("ta", "ba", 2), ("tb", "bb", 8), ("tc", "bc", 2)),
+    "capmim_array_l": (("tsp", "bsp", 1), ("tip", "bip", 5), ("tsn", "bsn", 1), ("tin", "bin", 5)),
+}
+
+CAP_FILES = {"tt": "nom", "ss": "high", "ff": "low"}
+
+
+def subckt(name, extra=(), pieces=False, reverse=False):
+    """One array with its units, a coupling to vss on every net and extra wiring lines.
+
+    extra: (node, node, farad); pieces puts each device on a NET__n piece joined
+    by a resistor, as an R+C extraction does.
+    """
+    capacitors = ARRAYS[name]
+    ports = [net for top, bottom, _ in capacitors for net in (top, bottom)] + ["vss"]
+    lines = [f"* {name}, written by the test", f".subckt {name} {' '.join(ports)}"]
+    number = 0
+    for top, bottom, units in capacitors:
+        for unit in range(units):
+            t, b = (f"{top}__{unit}", f"{bottom}__{unit}") if pieces else (top, bottom)
+            lines.append(f"X{number} {t} {b} sky130_fd_pr__cap_mim_m3_1 l={L} w={W}")
+            number += 1
+            if pieces:
+                lines.append(f"Rw{number}a {top} {t} 5.1")
+                lines.append(f"Rw{number}b {bottom} {b} 4.9")
+    for index, net in enumerate(ports[:-1]):
+        lines.append(f"Cv{index} {net} vss 2.5e-15")
+    for index, (one, other, value) in enumerate(extra):
+        if reverse:
+            one, other = other, one
+        lines.append(f"Cw{index} {one} {other} {value:.6e}")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def netlist(extras=None, order=None, **options):
+    """All three arrays; extras maps an array name to its extra wiring lines."""
+    extras = extras or {}
+    names = order or list(ARRAYS)
+    return "\n".join(subckt(name, extras.get(name, ()), **options) for name in names)
+
+
+def header(corner="tt"):
+    """A model header in the form signoff writes, for one corner."""
+    return "\n".join([
+        f"* {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {CONTINUOUS / f'parameters_cap_{CAP_FILES[corner]}.spice'}",
+        f".include {CONTINUOUS / 'models_global.spice'}",
+        f".include {CONTINUOUS / 'models_capacitors.spice'}",
+        ".temp 27",
+        "",
+    ])

@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------
+# test_caparrays.py   The caparrays command bench on small netlists
+# ----------------------------------------------------------------------
+
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from brasc.primitives import capmim
+from tests.cases import mim_netlists as cases
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "caparrays.py"
+
+
+def _module():
+    spec = importlib.util.spec_from_file_location("caparrays", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+caparrays = _module()
+
+
+def run(tmp_path, text, header=None, unset=()):
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    header_path = tmp_path / "header.spice"
+    header_path.write_text(cases.header("tt") if header is None else header)
+    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header_path))
+    for name in unset:
+        env.pop(name)
+    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    return [float(value) for value in re.findall(r"(?m)^ratio_error_pct = (\S+)$", result.stdout)]
+
+
+def failed(result):
+    assert result.returncode != 0
+    assert "ratio_error_pct" not in result.stdout
+    return result.stderr
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def test_matched_arrays_print_zero(tmp_path):
+    values = printed(run(tmp_path, cases.netlist()))
+    assert len(values) == 3
+    assert values == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("array, top, bottom, units", [
+    ("capmim_array_s", "ta", "ba", 1),
+    ("capmim_array_m", "tc", "bc", 2),
+    ("capmim_array_l", "tsn", "bsn", 1),
+])
+def test_just_past_one_percent(tmp_path, array, top, bottom, units):
+    extra = {array: [(top, bottom, 0.0101 * units * cases.UNIT)]}
+    values = printed(run(tmp_path, cases.netlist(extra)))
+    assert max(values) > 1.0
+    assert max(values) == pytest.approx(1.01, abs=1e-6)
+
+
+def test_just_under_one_percent(tmp_path):
+    extra = {"capmim_array_s": [("ta", "ba", 0.0099 * cases.UNIT)]}
+    values = printed(run(tmp_path, cases.netlist(extra)))
+    assert max(values) < 1.0
+    assert max(values) == pytest.approx(0.99, abs=1e-6)
+
+
+def test_coupling_in_either_node_order_counts_the_same(tmp_path):
+    extra = {"capmim_array_s": [("ta", "ba", 0.2e-15), ("tb", "bb", 0.5e-15)],
+             "capmim_array_l": [("tip", "bip", 0.4e-15)]}
+    one = run(tmp_path, cases.netlist(extra))
+    other = run(tmp_path, cases.netlist(extra, reverse=True))
+    assert printed(one) == printed(other)
+    assert one.stdout == other.stdout
+    assert max(printed(one)) > 0.1
+
+
+def test_a_larger_share_on_either_capacitor_gives_the_same_size(tmp_path):
+    small = {"capmim_array_s": [("ta", "ba", 0.005 * cases.UNIT)]}
+    large = {"capmim_array_s": [("tb", "bb", 5 * 0.005 * cases.UNIT)]}
+    assert printed(run(tmp_path, cases.netlist(small)))[0] == pytest.approx(0.5, abs=1e-6)
+    assert printed(run(tmp_path, cases.netlist(large)))[0] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [None, ["capmim_array_l", "capmim_array_m", "capmim_array_s"]])
+def test_worst_of_unequal_errors_in_both_orders(tmp_path, order):
+    first = {"capmim_array_s": [("ta", "ba", 0.003 * cases.UNIT)],
+             "capmim_array_l": [("tsp", "bsp", 0.007 * cases.UNIT)]}
+    second = {"capmim_array_s": [("ta", "ba", 0.007 * cases.UNIT)],
+              "capmim_array_l": [("tsp", "bsp", 0.003 * cases.UNIT)]}
+    one = printed(run(tmp_path, cases.netlist(first, order=order)))
+    other = printed(run(tmp_path, cases.netlist(second, order=order)))
+    assert one == pytest.approx([0.3, 0, 0.7], abs=1e-6)
+    assert other == pytest.approx([0.7, 0, 0.3], abs=1e-6)
+    assert max(one) == max(other)
+
+
+def test_net_pieces_count_as_their_net(tmp_path):
+    plain = {"capmim_array_m": [("ta", "ba", 0.3e-15)]}
+    pieces = {"capmim_array_m": [("ta__1", "ba__0", 0.3e-15)]}
+    assert printed(run(tmp_path, cases.netlist(plain))) == \
+        printed(run(tmp_path, cases.netlist(pieces, pieces=True)))
+
+
+def test_coupling_to_other_nets_is_left_out(tmp_path):
+    extra = {"capmim_array_s": [("ta", "bb", 3e-15), ("ta", "tb", 5e-15), ("ba", "vss", 4e-15)]}
+    assert printed(run(tmp_path, cases.netlist(extra))) == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    assert "missing" in failed(run(tmp_path, None))
+
+
+def test_empty_netlist_fails(tmp_path):
+    assert "empty" in failed(run(tmp_path, "\n  \n"))
+
+
+@pytest.mark.parametrize("text", [
+    "this is not a netlist\n",
+    "\x00\x01\x02 binary\n",
+    cases.netlist().replace(".ends capmim_array_l", ""),
+    cases.netlist().replace("Cv0 ta vss 2.5e-15", "Cv0 ta vss two_femtofarads"),
+    cases.netlist().replace("Cv0 ta vss 2.5e-15", "Cv0 ta vss"),
+    cases.netlist().replace("l=3.3 w=4.2", "w=4.2", 1),
+    cases.netlist().replace("Cv0 ta vss 2.5e-15", "M1 ta ba vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
+    cases.netlist().replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", 1),
+], ids=["words", "binary", "no_ends", "bad_value", "short_line", "no_length", "transistor", "other_model"])
+def test_garbled_netlist_fails(tmp_path, text):
+    failed(run(tmp_path, text))
+
+
+def test_missing_array_fails(tmp_path):
+    text = cases.netlist(order=["capmim_array_s", "capmim_array_l"])
+    assert "capmim_array_m" in failed(run(tmp_path, text))
+
+
+def test_capacitor_without_devices_fails(tmp_path):
+    text = cases.netlist().replace("X0 ta ba", "X0 ta bb", 1)
+    assert "no MIM device" in failed(run(tmp_path, text))
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER"])
+def test_unset_environment_fails(tmp_path, name):
+    assert name in failed(run(tmp_path, cases.netlist(), unset=(name,)))
+
+
+def test_header_without_mim_parameters_fails(tmp_path):
+    header = "\n".join(line for line in cases.header("tt").splitlines() if "parameters_cap" not in line)
+    assert "sw_cap_mim" in failed(run(tmp_path, cases.netlist(), header=header))
+
+
+def test_header_with_a_missing_include_fails(tmp_path):
+    header = cases.header("tt") + f".include {tmp_path / 'gone.spice'}\n"
+    assert "missing" in failed(run(tmp_path, cases.netlist(), header=header))
+
+
+def test_mismatch_library_section_fails(tmp_path):
+    header = f".lib {cases.LIBRARY} tt_mm\n"
+    assert "Monte Carlo" in failed(run(tmp_path, cases.netlist(), header=header))
+
+
+# ----------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, ca, dw", [
+    ("tt", 2.00e-15, 0.150),
+    ("ss", 2.23e-15, 0.245),
+    ("ff", 1.78e-15, 0.055),
+])
+def test_corner_parameters_from_the_header(tmp_path, corner, ca, dw):
+    path = tmp_path / "header.spice"
+    path.write_text(cases.header(corner))
+    found = caparrays.model_parameters(path)
+    assert found == pytest.approx((ca, dw), rel=1e-9)
+
+
+@pytest.mark.parametrize("section, ca", [("tt", 2.00e-15), ("hh", 2.23e-15), ("ll", 1.78e-15)])
+def test_library_sections_read_like_includes(tmp_path, section, ca):
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib {cases.LIBRARY} {section}\n")
+    assert caparrays.model_parameters(path)[0] == pytest.approx(ca, rel=1e-9)
+
+
+def test_bench_table_matches_the_cells():
+    for size, description in capmim.SIZES.items():
+        table = caparrays.ARRAYS[f"capmim_array_{size}"]
+        assert [(top, bottom) for top, bottom, _ in table] == \
+            [(capacitor.top, capacitor.bottom) for capacitor in description.capacitors]
+        units = [sum(row.count(capacitor.letter) for row in description.pattern)
+                 for capacitor in description.capacitors]
+        weights = [weight for *_, weight in table]
+        assert [unit * min(weights) for unit in units] == [weight * min(units) for weight in weights]
