@@ -31,7 +31,7 @@ DW_NOMINAL = 0.15             # um, sw_cap_mim_dw
 
 # tracks, tabs and buses share one width and one pitch
 TRACK_WIDTH = 400
-TRACK_PITCH = 700
+TRACK_PITCH = TRACK_WIDTH + R("m4.2")
 VIA_ENCLOSURE = (TRACK_WIDTH - R("via3.1")) // 2
 
 # met3 bottom plate past capm, and the clear gap between two bottom plates
