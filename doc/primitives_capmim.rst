@@ -83,8 +83,8 @@ and the outer ring of dots is the dummy ring. The row pitch is 4.83 um in
 all three cells; the column pitch is 7.7, 8.4 and 9.8 um, because the
 channel beside each column widens with the number of bottom tracks.
 
-``capmim_array_s`` puts A in the centre. No five places on a 3 x 3 core
-around the centre are symmetric in pairs, so B takes five places whose
+``capmim_array_s`` puts A in the centre. Five units cannot all stand in
+pairs about the centre, so B takes five of the eight places around A whose
 offsets still sum to zero, and three dummies fill the rest of the core. Both
 centroids lie exactly on the array centre.
 
