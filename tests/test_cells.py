@@ -26,6 +26,13 @@ def _gates(path):
     return (poly & diff).merged()
 
 
+def _mim_plates(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("capm")))).merged()
+
+
 def _pair(name):
     layer = sky130.layer(name)
     return layer.number, layer.drawing
@@ -35,7 +42,7 @@ def _pair(name):
 def test_spice_device_count_equals_drawn_gates(built, name):
     cell, path = built[name]
     lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
-    assert len(lines) == _gates(path).count()
+    assert len(lines) == _gates(path).count() + _mim_plates(path).count()
     assert len(lines) == len(cell.devices)
 
 
