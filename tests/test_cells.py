@@ -27,12 +27,14 @@ def built(tmp_path_factory):
 
 
 def _gates(path):
+    """Transistor gates and poly resistor bodies, one polygon per drawn device."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     poly = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("poly"))))
     diff = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("diff"))))
-    return (poly & diff).merged()
+    bodies = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("polyres"))))
+    return (poly & diff).merged() + (poly & bodies).merged()
 
 
 def _pair(name):

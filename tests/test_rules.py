@@ -62,3 +62,33 @@ def test_npc_enclosure_matches_magic_output_rule():
 
 def test_a_wrong_value_is_caught():
     assert 205 not in magic_values("poly.7", _magic_statements())
+
+
+def _output_block(text, heading):
+    """The cifoutput statements under one layer or templayer line of the gdsii style."""
+    style = text.split("style gdsii", 1)[1].split("style drc", 1)[0]
+    return re.search(rf"^ *{re.escape(heading)}\n(.*?)(?=^ *(?:layer|templayer) )", style, re.S | re.M).group(1)
+
+
+def test_resistor_layers_match_magic_output_rules():
+    text = MAGIC_TECH.read_text()
+    urpm = _output_block(text, "layer URPM")
+    assert "bloat-all uhrpoly xpc" in urpm
+    assert int(re.search(r"grow (\d+)", urpm).group(1)) == sky130.RES_URPM_ENCLOSURE
+
+    npc = _output_block(text, "layer NPC xpc,xhrpoly,uhrpoly")
+    assert int(re.search(r"grow (\d+)", npc).group(1)) == sky130.RES_NPC_ENCLOSURE
+
+    psdm = _output_block(text, "templayer basePSDM pdiffres,mvpdiffres")
+    assert int(re.search(r"or\s+xhrpoly,uhrpoly,xpc\s+grow\s+(\d+)", psdm).group(1)) == sky130.RES_PSDM_ENCLOSURE
+
+
+def test_resistor_contact_slots_match_magic_output_rule():
+    text = MAGIC_TECH.read_text()
+    slots = re.search(r"layer CONT xpc\n\s*and-not xpc_horiz\n(?:\s*#.*\n)*\s*slots ([\d ]+)", text).group(1)
+    border, width, space, _, length, _ = (int(value) for value in slots.split())
+    li = sky130.rule("li.5")
+    assert border == li
+    assert width == sky130.rule("licon.1b") - 2 * li
+    assert length == sky130.rule("licon.1c") - 2 * li
+    assert space == sky130.RES_SLOT_SPACE

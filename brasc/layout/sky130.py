@@ -186,3 +186,23 @@ SIZING = {
     "pnp_05v5_W0p68L0p68":  "fixed",
     "pnp_05v5_W3p40L3p40":  "fixed",
 }
+
+
+# ----------------------------------------------------------------------
+# Precision poly resistors
+# ----------------------------------------------------------------------
+
+RULES.update({
+    "licon.1b":   Rule(350,   "magic",   "licon.1b",    "poly resistor contact width with its li1 enclosure"),
+    "licon.1c":   Rule(2160,  "magic",   "licon.1c",    "poly resistor head past the body, li1 enclosure included"),
+    "poly.9":     Rule(480,   "magic",   "poly.9",      "poly resistor spacing to diffusion and tap"),
+    "psd.1":      Rule(380,   "klayout", "psdm.1",      "p+ implant spacing"),
+    "urpm.1a":    Rule(1270,  "klayout", "urpm.1a",     "2 kohm per square implant width"),
+})
+
+# Magic's GDS output grows these around an xhigh poly resistor and its heads,
+# and spaces the head's contact slots so; the string draws them the same way.
+RES_URPM_ENCLOSURE = 200
+RES_NPC_ENCLOSURE  = 95
+RES_PSDM_ENCLOSURE = 110
+RES_SLOT_SPACE     = 520

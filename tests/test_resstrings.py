@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# test_resstrings.py   Drawn resistor strings against their matching plan
+# ----------------------------------------------------------------------
+
+import pytest
+
+from brasc import build
+from brasc.layout import gds, sky130
+from brasc.primitives.resstring import NODES, SEGMENTS, SIZES
+
+CELLS = [f"resstring_xhigh_{size}" for size in "sml"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("strings")
+    cells = {}
+    for name in CELLS:
+        cell = build.make(name)
+        gds.write(cell, folder / f"{name}.gds")
+        cells[name] = (cell, folder / f"{name}.gds")
+    return cells
+
+
+def _bodies(cell):
+    return sorted((rect for rect in cell.rects if rect.layer == "polyres"), key=lambda rect: rect.x0)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_bodies_are_equal_and_on_one_pitch(built, name):
+    cell, _ = built[name]
+    size = SIZES[name[-1]]
+    bodies = _bodies(cell)
+    assert len(bodies) == SEGMENTS + 2
+    assert {(body.width, body.height) for body in bodies} == {(size.width, size.length)}
+    assert len({body.y0 for body in bodies}) == 1
+    assert len({b.x0 - a.x0 for a, b in zip(bodies, bodies[1:])}) == 1
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_segments_run_upward_from_n0_with_a_dummy_at_each_end(built, name):
+    cell, _ = built[name]
+    devices = list(cell.devices)
+    assert devices[0].dummy and devices[-1].dummy
+    for index, device in enumerate(devices[1:-1], start=1):
+        assert not device.dummy
+        assert (device.net("r0"), device.net("r1"), device.net("sub")) == (NODES[index - 1], NODES[index], "vss")
+    assert {device.model for device in devices} == {SIZES[name[-1]].model}
+    assert {device.l for device in devices} == {SIZES[name[-1]].length}
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_node_straps_are_equal_and_labelled_at_their_middle(built, name):
+    cell, path = built[name]
+    straps = {pin.net: pin.rect for pin in cell.pins if pin.net in NODES}
+    assert sorted(straps) == sorted(NODES)
+    assert len({(rect.width, rect.height, rect.y0) for rect in straps.values()}) == 1
+    xs = [straps[node].x0 for node in NODES]
+    assert len({b - a for a, b in zip(xs, xs[1:])}) == 1
+
+    # each strap sits in the gap right of its segment
+    bodies = _bodies(cell)
+    for index, node in enumerate(NODES):
+        assert bodies[index].x1 < straps[node].x0 and straps[node].x1 < bodies[index + 1].x0
+
+    labels = {text: (x, y) for text, _, x, y in gds.read_labels(path)}
+    for node, rect in straps.items():
+        assert abs(labels[node][1] - (rect.y0 + rect.y1) // 2) <= sky130.GRID
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_no_wiring_crosses_a_resistor_body(built, name):
+    cell, _ = built[name]
+
+    # the contact heads reach li.5 into the marked body, no further
+    reach = sky130.rule("li.5")
+    for body in _bodies(cell):
+        inner = (body.x0, body.y0 + reach, body.x1, body.y1 - reach)
+        for rect in cell.rects:
+            if rect.layer in ("li1", "met1", "met2"):
+                overlap = (rect.x0 < inner[2] and inner[0] < rect.x1 and rect.y0 < inner[3] and inner[1] < rect.y1)
+                assert not overlap, f"{rect.layer} {rect.box} crosses the body {body.box}"
