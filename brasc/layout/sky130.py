@@ -197,7 +197,6 @@ RULES.update({
     "licon.1c":   Rule(2160,  "magic",   "licon.1c",    "poly resistor head past the body, li1 enclosure included"),
     "poly.9":     Rule(480,   "magic",   "poly.9",      "poly resistor spacing to diffusion and tap"),
     "psd.1":      Rule(380,   "klayout", "psdm.1",      "p+ implant spacing"),
-    "urpm.1a":    Rule(1270,  "klayout", "urpm.1a",     "2 kohm per square implant width"),
 })
 
 # Magic's GDS output grows these around an xhigh poly resistor and its heads,
