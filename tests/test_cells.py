@@ -13,24 +13,24 @@ from brasc.netlist import spice
 
 NAMES = sorted(build.CELLS)
 WITH_DEVICES = [name for name in NAMES if build.make(name).devices]
-# cells whose devices, if any, are all transistors; the pnp arrays are checked in test_pnp.py
-GATES_ONLY = [name for name in NAMES if all("fet" in device.model for device in build.make(name).devices)]
+TRANSISTOR_CELLS = [name for name in NAMES if name.startswith(("mirror_", "diffpair_"))]
 
 
-def _gates(path):
+def _region(layout, top, name):
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*_pair(name))))
+
+
+def _drawn_devices(path):
+    """Gates, poly resistor bodies, MIM plates and pnp units, one polygon per drawn device."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("poly"))))
-    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("diff"))))
-    return (poly & diff).merged()
-
-
-def _mim_plates(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    return kdb.Region(top.begin_shapes_rec(layout.layer(*_pair("capm")))).merged()
+    poly = _region(layout, top, "poly")
+    gates = (poly & _region(layout, top, "diff")).merged()
+    bodies = (poly & _region(layout, top, "polyres")).merged()
+    plates = _region(layout, top, "capm").merged()
+    units = _region(layout, top, "pnp").merged()
+    return gates.count() + bodies.count() + plates.count() + units.count()
 
 
 def _pair(name):
@@ -38,11 +38,11 @@ def _pair(name):
     return layer.number, layer.drawing
 
 
-@pytest.mark.parametrize("name", GATES_ONLY)
-def test_spice_device_count_equals_drawn_gates(built, name):
+@pytest.mark.parametrize("name", WITH_DEVICES)
+def test_spice_device_count_equals_drawn_devices(built, name):
     cell, path = built[name]
     lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
-    assert len(lines) == _gates(path).count() + _mim_plates(path).count()
+    assert len(lines) == _drawn_devices(path)
     assert len(lines) == len(cell.devices)
 
 
@@ -96,7 +96,7 @@ def test_pair_side_width(built, size, side):
     assert sum(d.w for d in cell.devices if d.name.startswith("MB_")) == side
 
 
-@pytest.mark.parametrize("name", [name for name in WITH_DEVICES if name in GATES_ONLY])
+@pytest.mark.parametrize("name", TRANSISTOR_CELLS)
 def test_dummies_are_fully_tied(built, name):
     cell, _ = built[name]
     dummies = [device for device in cell.devices if device.dummy]
