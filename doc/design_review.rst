@@ -74,8 +74,10 @@ The table below keeps them in the review's order.
      - A project with the locked files and drawn cells runs to SIGNOFF OPEN with
        the lock check passing.
      - Yes, in part. ``make test`` runs ``signoff run signoff/primitives.toml``
-       on every CI run and ends SIGNOFF OPEN with ``lock`` passing. The buffer
-       configuration comes with Release 3.
+       on every CI run and ends SIGNOFF OPEN. In the working tree beside the
+       shared lock the ``lock`` check passes; a clone with no lock beside it
+       reports that check not applicable. The buffer configuration comes with
+       Release 3.
    * - DR5
      - NMOS switches do not conduct near 0.75 V at ss (20 kohm at 85 C,
        73 kohm at -40 C for W 1 um).

@@ -6,7 +6,6 @@ from collections import Counter
 
 import pytest
 
-from brasc.layout import sky130
 from brasc.primitives import capmim
 
 SIZES = "sml"

@@ -9,7 +9,6 @@ that carries charge from plate to plate.
 """
 
 import math
-import pathlib
 import shutil
 import subprocess
 import sys

@@ -2,8 +2,8 @@
 # test_crosscheck_resstrings.py   String bench against a hand divider
 # ----------------------------------------------------------------------
 """The resstrings bench, run at tt on Magic's extraction of each string,
-against a divider solved by hand from the same extracted wiring and the
-kit's res_xhigh_po equations (continuous/models_resistors.spice).
+against a divider that the test solves from the same extracted wiring and
+the kit's res_xhigh_po equations (continuous/models_resistors.spice).
 
 The kit model raises a segment's body resistance with the voltage between
 the substrate and its r1 terminal, so the lower segments of a string are a

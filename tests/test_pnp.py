@@ -5,8 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from brasc import build
-from brasc.layout import gds, sky130
+from brasc.layout import sky130
 from brasc.primitives import pnp
 
 NAMES = [f"pnp_array_{size}" for size in "sml"]
@@ -16,14 +15,12 @@ KIT_AREA = {"pnp_05v5_W0p68L0p68": 0.4624, "pnp_05v5_W3p40L3p40": 11.56}
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pnp")
+def drawn(built):
     cells = {}
     for name in NAMES:
-        cell = build.make(name)
-        gds.write(cell, folder / f"{name}.gds")
+        cell, path = built[name]
         layout = kdb.Layout()
-        layout.read(str(folder / f"{name}.gds"))
+        layout.read(str(path))
         top = layout.top_cell()
 
         def region(layer_name):
@@ -40,8 +37,8 @@ def _emitters(cell):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_one_emitter_of_the_kit_area_per_device(built, name):
-    cell, layers, dbu = built[name]
+def test_one_emitter_of_the_kit_area_per_device(drawn, name):
+    cell, layers, dbu = drawn[name]
     emitters = list((layers["diff"] & layers["pnp"]).each())
     assert len(emitters) == len(cell.devices)
     for device in cell.devices:
@@ -51,8 +48,8 @@ def test_one_emitter_of_the_kit_area_per_device(built, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_each_emitter_has_its_own_marked_well(built, name):
-    cell, layers, _ = built[name]
+def test_each_emitter_has_its_own_marked_well(drawn, name):
+    cell, layers, _ = drawn[name]
     wells = list(layers["nwell"].each())
     assert len(wells) == len(cell.devices)
     for well in wells:
@@ -62,8 +59,8 @@ def test_each_emitter_has_its_own_marked_well(built, name):
 
 
 @pytest.mark.parametrize("name, dummies", [("pnp_array_s", 0), ("pnp_array_m", 0), ("pnp_array_l", 16)])
-def test_terminals_of_1x_8x_and_dummies(built, name, dummies):
-    cell, _, _ = built[name]
+def test_terminals_of_1x_8x_and_dummies(drawn, name, dummies):
+    cell, _, _ = drawn[name]
     emitters = [device.net("e") for device in cell.devices]
     assert emitters.count("e1") == 1
     assert emitters.count("e8") == 8
@@ -75,8 +72,8 @@ def test_terminals_of_1x_8x_and_dummies(built, name, dummies):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_8x_surrounds_the_1x_on_one_centroid(built, name):
-    cell, _, _ = built[name]
+def test_8x_surrounds_the_1x_on_one_centroid(drawn, name):
+    cell, _, _ = drawn[name]
     centres = {}
     for device, rect in zip(cell.devices, _emitters(cell)):
         centres.setdefault(device.net("e"), []).append(((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2))

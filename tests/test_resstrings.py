@@ -4,22 +4,10 @@
 
 import pytest
 
-from brasc import build
 from brasc.layout import gds, sky130
 from brasc.primitives.resstring import NODES, SEGMENTS, SIZES
 
 CELLS = [f"resstring_xhigh_{size}" for size in "sml"]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("strings")
-    cells = {}
-    for name in CELLS:
-        cell = build.make(name)
-        gds.write(cell, folder / f"{name}.gds")
-        cells[name] = (cell, folder / f"{name}.gds")
-    return cells
 
 
 def _bodies(cell):

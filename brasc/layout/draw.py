@@ -98,30 +98,26 @@ class Drawing:
 # Contacts
 # ----------------------------------------------------------------------
 
-def licons(drawing, box, enclosure_x, enclosure_y):
-    """Fill a box with licon cuts kept the given distance inside its edges."""
-    size, space = R("licon.1"), R("licon.2")
-    xs = cut_positions(box[0] + enclosure_x, box[2] - enclosure_x, size, space)
-    ys = cut_positions(box[1] + enclosure_y, box[3] - enclosure_y, size, space)
+def cut_array(drawing, layer, box, size, space):
+    """As many cuts as fit in ``box``, centred; returns the box they span."""
+    xs = cut_positions(box[0], box[2], size, space)
+    ys = cut_positions(box[1], box[3], size, space)
     if not xs or not ys:
-        raise CellError(f"{drawing.name}: no licon fits in {box}")
+        raise CellError(f"{drawing.name}: no {layer} fits in {box}")
     for x in xs:
         for y in ys:
-            drawing.add("licon", x, y, x + size, y + size)
+            drawing.add(layer, x, y, x + size, y + size)
     return (xs[0], ys[0], xs[-1] + size, ys[-1] + size)
+
+
+def licons(drawing, box, enclosure_x, enclosure_y):
+    """Fill a box with licon cuts kept the given distance inside its edges."""
+    return cut_array(drawing, "licon", grow(box, -enclosure_x, -enclosure_y), R("licon.1"), R("licon.2"))
 
 
 def mcons(drawing, box):
     """Fill an li1 box with mcon cuts; the li1 must cover each cut."""
-    size, space = R("ct.1"), R("ct.2")
-    xs = cut_positions(box[0], box[2], size, space)
-    ys = cut_positions(box[1], box[3], size, space)
-    if not xs or not ys:
-        raise CellError(f"{drawing.name}: no mcon fits in {box}")
-    for x in xs:
-        for y in ys:
-            drawing.add("mcon", x, y, x + size, y + size)
-    return (xs[0], ys[0], xs[-1] + size, ys[-1] + size)
+    return cut_array(drawing, "mcon", box, R("ct.1"), R("ct.2"))
 
 
 def via1(drawing, x, y):
@@ -137,11 +133,4 @@ def via1(drawing, x, y):
 
 def via1_row(drawing, box):
     """Vias along a met1 and met2 overlap box, enclosures left to the caller."""
-    size, space = R("via.1a"), R("via.2")
-    xs = cut_positions(box[0], box[2], size, space)
-    ys = cut_positions(box[1], box[3], size, space)
-    if not xs or not ys:
-        raise CellError(f"{drawing.name}: no via fits in {box}")
-    for x in xs:
-        for y in ys:
-            drawing.add("via", x, y, x + size, y + size)
+    return cut_array(drawing, "via", box, R("via.1a"), R("via.2"))

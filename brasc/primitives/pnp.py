@@ -10,8 +10,7 @@ collector.  The centre unit is the 1x device and the eight around it the
 from dataclasses import dataclass
 
 from brasc.layout import sky130
-from brasc.layout.draw import Drawing, box_union, cut_positions, grow, licons, mcons, via1_row
-from brasc.layout.shapes import CellError
+from brasc.layout.draw import Drawing, box_union, cut_array, grow, licons, mcons, via1_row
 from brasc.primitives.guard import RING_WIDTH, draw_ring
 
 R = sky130.rule
@@ -96,15 +95,7 @@ def pattern(size):
 
 def _via2_array(drawing, box):
     """via2 cuts over an overlap of met2 and met3 kept VIA2_ENCLOSURE inside ``box``."""
-    size, space = R("via2.1a"), R("via2.2")
-    inner = grow(box, -VIA2_ENCLOSURE)
-    xs = cut_positions(inner[0], inner[2], size, space)
-    ys = cut_positions(inner[1], inner[3], size, space)
-    if not xs or not ys:
-        raise CellError(f"{drawing.name}: no via2 fits in {box}")
-    for x in xs:
-        for y in ys:
-            drawing.add("via2", x, y, x + size, y + size)
+    return cut_array(drawing, "via2", grow(box, -VIA2_ENCLOSURE), R("via2.1a"), R("via2.2"))
 
 
 def _unit(drawing, size, x, y, kind, name):
