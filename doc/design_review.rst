@@ -201,6 +201,8 @@ to.
        and a separate p+ ring on ``vss`` surrounds the well. Each ring records
        its net in the cell description, and the ring check compares the ring
        with that declared net.
-     - Fixed in the cells: drawn this way, clean in LVS, held by
-       ``tests/test_cells.py``. The ring check comes with the ring-rule work
-       and is open under ``unbuilt:check:ring_rule``.
+     - Fixed. The cells are drawn this way, clean in LVS, and held by
+       ``tests/test_cells.py``. The ring check ``brasc.rings`` compares every
+       ring with the net its cell declares and passes the pairs, and
+       ``tests/test_rings.py`` holds a well ring labelled with another net
+       failing.
