@@ -10,11 +10,12 @@ between those nets.  Net pieces of an R+C extraction (NET__x) count as NET.
 """
 
 import ast
-import math
 import os
 import pathlib
 import re
 import sys
+
+from brasc.netlist import spice
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -33,9 +34,6 @@ MODEL_FORM = (r"wc\s*=\s*\{w\s*\+\s*sw_cap_mim_dw\s*\*\s*1e6\}",
               r"lc\s*=\s*\{l\s*\+\s*sw_cap_mim_dw\s*\*\s*1e6\}",
               r"carea\s*=\s*\{sw_cap_mim_ca\s*\*\s*wc\s*\*\s*lc\s*\*")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15, "a": 1e-18}
-
 
 class BenchError(Exception):
     """Input this bench cannot judge, which therefore fails the run."""
@@ -47,13 +45,10 @@ class BenchError(Exception):
 
 def number(text):
     """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    if not match:
-        raise BenchError(f"{text!r} is not a number")
-    value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
-    if not math.isfinite(value):
-        raise BenchError(f"{text!r} is not finite")
-    return value
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def evaluate(expression, known):

@@ -7,6 +7,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
@@ -57,3 +58,23 @@ def bench(path, corner, cells, folder):
     lines = pathlib.Path(path).read_text().splitlines()
     deck = lines[0] + "\n" + header(corner, cells) + "\n".join(lines[1:]) + "\n"
     return run(deck, folder, pathlib.Path(path).stem)
+
+
+def extract(cells, views):
+    """Fresh GDS of the cells, extracted by Magic through signoff; returns the netlist paths.
+
+    The views go to ``views`` so the committed and rebuilt views stay untouched.
+    """
+    if shutil.which("signoff") is None:
+        raise SpiceError("the signoff command is not on the PATH")
+    subprocess.run([sys.executable, "-m", "brasc.build", *cells, "--gds", "build/gds", "--views", str(views)],
+                   cwd=ROOT, check=True, capture_output=True, timeout=120)
+    result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise SpiceError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    paths = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    for path in paths.values():
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SpiceError(f"signoff extract wrote no {path}")
+    return paths

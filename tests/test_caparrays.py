@@ -2,7 +2,6 @@
 # test_caparrays.py   The caparrays command bench on small netlists
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import pathlib
 import re
@@ -11,6 +10,7 @@ import sys
 
 import pytest
 
+from benches import caparrays
 from brasc.primitives import capmim
 from tests.cases import mim_netlists as cases
 
@@ -18,14 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "caparrays.py"
 
 
-def _module():
-    spec = importlib.util.spec_from_file_location("caparrays", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-caparrays = _module()
 
 
 def run(tmp_path, text, header=None, unset=()):

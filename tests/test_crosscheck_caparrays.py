@@ -9,33 +9,19 @@ that carries charge from plate to plate.
 """
 
 import math
-import shutil
-import subprocess
-import sys
 
 import pytest
 
 from tests import spice_run
-from tests.test_caparrays import caparrays
+from benches import caparrays
 
 CELLS = list(caparrays.ARRAYS)
 FREQUENCY = 1e6
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH, so the arrays cannot be extracted")
-    root = spice_run.ROOT
-    subprocess.run([sys.executable, "-m", "brasc.build", *CELLS, "--gds", "build/gds", "--views", "build/views"],
-                   cwd=root, check=True, capture_output=True, timeout=120)
-    result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *CELLS],
-                            cwd=root, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    paths = {cell: root / "build" / "extracted" / f"{cell}.spice" for cell in CELLS}
-    for path in paths.values():
-        assert path.is_file() and path.stat().st_size > 0, f"signoff extract wrote no {path}"
-    return paths
+def extracted(tmp_path_factory):
+    return spice_run.extract(CELLS, tmp_path_factory.mktemp("views"))
 
 
 @pytest.fixture(scope="module")

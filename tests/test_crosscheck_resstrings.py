@@ -13,14 +13,12 @@ that term; without it every tap would be exact.
 
 import math
 import re
-import shutil
-import subprocess
-import sys
 
 import numpy
 import pytest
 
 from benches import resstrings
+from brasc.netlist import spice
 from brasc.primitives.resstring import SEGMENT_KOHM, SIZES
 from tests import spice_run
 
@@ -35,7 +33,6 @@ SUB1, SUB2, SUB3, SUB4, SUB5 = 1.2, 41.26e-3, 8.697e-3, 24.0, 39.86
 HEAD_TC = (-4.3e-4, -1.3e-5)
 TNOM = 25.0
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 # ----------------------------------------------------------------------
@@ -74,13 +71,6 @@ class Segment:
         return total
 
 
-def _number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
-
-
 def read_extraction(path):
     """Ports, wiring resistors and string segments of one extracted subcircuit."""
     ports, wires, segments = None, [], []
@@ -94,14 +84,14 @@ def read_extraction(path):
         elif head.startswith(".ends") or head.startswith("c"):
             continue
         elif head.startswith("r"):
-            wires.append((fields[1], fields[2], _number(fields[3])))
+            wires.append((fields[1], fields[2], spice.number(fields[3])))
         elif head.startswith("x"):
             model = re.fullmatch(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)", fields[4])
             length = re.fullmatch(r"l=(\S+)", fields[5])
             if not model or not length:
                 raise ValueError(f"{path}: unexpected device line {line!r}")
             width = int(model.group(1)) + int(model.group(2)) / 100
-            segments.append((fields[1], fields[2], fields[3], Segment(width, _number(length.group(1)))))
+            segments.append((fields[1], fields[2], fields[3], Segment(width, spice.number(length.group(1)))))
         else:
             raise ValueError(f"{path}: unexpected line {line!r}")
     if ports is None or not segments:
@@ -153,18 +143,7 @@ def hand_divider(path, span):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """Fresh GDS of the three strings, extracted by Magic through signoff."""
-    assert shutil.which("signoff"), "the signoff command is not on the PATH"
-    views = tmp_path_factory.mktemp("views")
-    subprocess.run([sys.executable, "-m", "brasc.build", *CELLS, "--gds", "build/gds", "--views", str(views)],
-                   cwd=spice_run.ROOT, check=True, capture_output=True, timeout=120)
-    result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *CELLS],
-                            cwd=spice_run.ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    paths = {cell: spice_run.ROOT / "build" / "extracted" / f"{cell}.spice" for cell in CELLS}
-    for path in paths.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return paths
+    return spice_run.extract(CELLS, tmp_path_factory.mktemp("views"))
 
 
 @pytest.fixture(scope="module")

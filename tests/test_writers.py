@@ -107,3 +107,14 @@ def test_spice_lines_of_fixed_and_length_only_devices():
     assert "XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=4" in text
     assert "XQ1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40\n" in text
     assert "XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5" in text
+
+
+@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("2meg", 2e6), ("3k", 3e3), ("-4e-3", -4e-3), ("10pF", 1e-11)])
+def test_spice_numbers_with_scale_suffixes(text, value):
+    assert spice.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2.3", "inf", "1e999"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        spice.number(text)

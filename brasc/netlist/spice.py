@@ -2,7 +2,24 @@
 # spice.py   SPICE subcircuit writer
 # ----------------------------------------------------------------------
 
+import math
+import re
+
 from brasc.layout import sky130
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix; anything else raises ValueError."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not finite")
+    return value
 
 
 def _um(nm):
