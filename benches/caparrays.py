@@ -15,7 +15,11 @@ import pathlib
 import re
 import sys
 
-from brasc.netlist import spice
+# Run by path, this file would import whatever brasc is installed, which may
+# be another checkout; the tree it sits in goes first instead.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from brasc.netlist import spice  # noqa: E402
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
