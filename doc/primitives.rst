@@ -834,6 +834,19 @@ smaller strings trade that margin for area at the same 40 kohm. A divider
 that needs 0.5 % from a narrow width needs more body area per segment,
 which at a fixed width means a longer, higher-valued segment.
 
+7.8 Open Points
+---------------
+
+No check of the sign-off flow sees a head whose licon slots are missing.
+Magic reads poly under URPM outside the body marker as the resistor contact
+``xpc`` whether or not licon is drawn. In a copy with every slot removed
+from ``_head`` (the case m04 of the fault draw with seed 20261222),
+``signoff run signoff/primitives.toml`` passed ``drc`` and ``lvs`` and met
+resistor_tap_error at all three corners. ``tests/test_resstrings.py`` counts the licon
+slots in each of the 20 heads of every string in the written GDS, one per
+head for s and m and two for l, each 0.19 by 2.0 um, and fails on any other
+count or size.
+
 8. Vertical pnp 1:8 Arrays
 ==========================
 

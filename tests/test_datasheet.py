@@ -46,6 +46,14 @@ def test_garbled_line_fails(tmp_path, line):
         datasheet.read_values(write(tmp_path, [line]))
 
 
+# the header is line 1, so the bad row after two good ones is line 4
+@pytest.mark.parametrize("line", ["ratio,tt,0.1,%", "ratio,tt,abc,%,layout", "ratio,tt,inf,%,layout"])
+def test_garbled_line_after_good_ones_names_its_line(tmp_path, line):
+    path = write(tmp_path, ["ratio,tt,0.1,%,layout", "ratio,ss,0.2,%,layout", line, "ratio,ff,0.3,%,layout"])
+    with pytest.raises(datasheet.DatasheetError, match=r"values\.csv:4: "):
+        datasheet.read_values(path)
+
+
 def test_value_just_past_a_max_is_missed(tmp_path):
     records = datasheet.read_values(write(tmp_path, ["ratio,tt,2.0001,%,layout", "ratio,ss,2.0,%,layout"]))
     lines = datasheet.summary(records, LIMITS)

@@ -2,6 +2,7 @@
 # test_resstrings.py   Drawn resistor strings against their matching plan
 # ----------------------------------------------------------------------
 
+import klayout.db as kdb
 import pytest
 
 from brasc.layout import gds, sky130
@@ -68,3 +69,38 @@ def test_no_wiring_crosses_a_resistor_body(built, name):
             if rect.layer in ("li1", "met1", "met2"):
                 overlap = (rect.x0 < inner[2] and inner[0] < rect.x1 and rect.y0 < inner[3] and inner[1] < rect.y1)
                 assert not overlap, f"{rect.layer} {rect.box} crosses the body {body.box}"
+
+
+# Magic reads any poly head under URPM as the resistor contact xpc, whether or
+# not licon is drawn, so DRC, LVS and the bench all pass with the slots gone.
+# This geometry check on the written GDS is what sees a head without cuts.
+SLOTS_PER_HEAD = {"s": 1, "m": 1, "l": 2}
+
+
+def _heads(cell):
+    """Poly head boxes past each body, bottom and top, in this cell's frame."""
+    heads = []
+    for body in _bodies(cell):
+        for rect in cell.rects:
+            if rect.layer == "poly" and rect.x0 == body.x0 and rect.x1 == body.x1:
+                heads += [(body.x0, rect.y0, body.x1, body.y0), (body.x0, body.y1, body.x1, rect.y1)]
+    return heads
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_head_carries_its_contact_slots(built, name):
+    cell, path = built[name]
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    licon = sky130.layer("licon")
+    cuts = kdb.Region(top.begin_shapes_rec(layout.layer(licon.number, licon.drawing)))
+
+    heads = _heads(cell)
+    assert len(heads) == 2 * (SEGMENTS + 2)
+    for head in heads:
+        inside = [box for box in (polygon.bbox() for polygon in cuts.each())
+                  if box.left >= head[0] and box.right <= head[2] and box.bottom >= head[1] and box.top <= head[3]]
+        assert len(inside) == SLOTS_PER_HEAD[name[-1]], f"head {head} has {len(inside)} slots"
+        for box in inside:
+            assert (box.width(), box.height()) == (190, 2000)
