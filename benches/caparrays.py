@@ -6,7 +6,10 @@ parameters through $SIGNOFF_HEADER, and prints one ratio_error_pct per array.
 
 The capacitance of a capacitor is every kit MIM device between its two nets,
 at the corner's sw_cap_mim_ca and sw_cap_mim_dw, plus every wiring capacitor
-between those nets.  Net pieces of an R+C extraction (NET__x) count as NET.
+between those nets.  The top plates are the summing-node side, so wiring from
+a plate to vss moves no charge between the capacitors and is left out, while
+every wiring capacitor from a plate to another capacitor's net counts as
+error.  Net pieces of an R+C extraction (NET__x) count as NET.
 """
 
 import ast
@@ -262,9 +265,32 @@ def net(node):
     return node.split("__")[0]
 
 
+def coupling_matrix(circuit):
+    """Wiring capacitance between every two ports, {(net, net): F}, each pair once in port order."""
+    ports, _, wiring = circuit
+    order = {port: index for index, port in enumerate(ports)}
+    matrix = {}
+    for a, b, value in wiring:
+        one, other = net(a), net(b)
+        for name in (one, other):
+            if name not in order:
+                raise BenchError(f"a wiring capacitor reaches {name}, which is no port")
+        if one == other:
+            continue
+        key = tuple(sorted((one, other), key=order.get))
+        matrix[key] = matrix.get(key, 0.0) + value
+    return matrix
+
+
 def capacitances(circuit, capacitors, ca, dw):
-    """Total capacitance between each capacitor's two nets, in F."""
-    ports, devices, wiring = circuit
+    """Each capacitor's (devices, own wiring, coupling to other capacitors) in F.
+
+    Own wiring lies between the capacitor's two plates.  Coupling is every
+    wiring capacitor from either plate to a net of another capacitor; a
+    coupling between two capacitors counts against both.
+    """
+    ports, devices, _ = circuit
+    matrix = coupling_matrix(circuit)
     totals = []
     for top, bottom, _ in capacitors:
         for name in (top, bottom):
@@ -275,20 +301,45 @@ def capacitances(circuit, capacitors, ca, dw):
         if not found:
             raise BenchError(f"no MIM device lies between {top} and {bottom}")
         device = sum(ca * (w + dw) * (l + dw) * m for _, _, w, l, m in found)
-        coupling = sum(value for a, b, value in wiring if {net(a), net(b)} == pair)
-        totals.append((device, coupling))
+        others = {name for t, b, _ in capacitors if {t, b} != pair for name in (t, b)}
+        own = sum(value for key, value in matrix.items() if set(key) == pair)
+        coupling = sum(value for key, value in matrix.items()
+                       if set(key) & pair and set(key) & others)
+        totals.append((device, own, coupling))
     return totals
 
 
 def ratio_error_pct(totals, weights):
-    """Greatest spread of capacitance per unit of weight, in % of the least."""
-    per_weight = [(device + coupling) / weight for (device, coupling), weight in zip(totals, weights)]
-    return 100 * (max(per_weight) / min(per_weight) - 1)
+    """Spread of capacitance per unit of weight, in % of the least, coupling at its worst sign.
+
+    Each capacitor is its devices and own wiring, plus or minus its coupling
+    to the other capacitors; the figure takes the largest with the coupling
+    added against the least with it taken away.
+    """
+    high = [(device + own + coupling) / weight for (device, own, coupling), weight in zip(totals, weights)]
+    low = [(device + own - coupling) / weight for (device, own, coupling), weight in zip(totals, weights)]
+    return 100 * (max(high) / min(low) - 1)
 
 
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
+
+def matrix_lines(name, circuit):
+    """The coupling matrix of one array in fF, a comment line per net."""
+    ports = circuit[0]
+    matrix = coupling_matrix(circuit)
+    width = max(len(port) for port in ports) + 2
+    lines = [f"* {name} wiring capacitance between ports, fF",
+             "* " + " " * width + "".join(f"{port:>10}" for port in ports)]
+    for row in ports:
+        cells = []
+        for column in ports:
+            key = (row, column) if (row, column) in matrix else (column, row)
+            cells.append(f"{'-':>10}" if row == column else f"{matrix.get(key, 0.0) * 1e15:10.4f}")
+        lines.append(f"* {row:<{width}}" + "".join(cells))
+    return lines
+
 
 def run(netlist, header, out=print):
     netlist = pathlib.Path(netlist)
@@ -307,15 +358,18 @@ def run(netlist, header, out=print):
             raise BenchError(f"the netlist holds no subcircuit {name}")
         try:
             totals = capacitances(circuits[name], capacitors, ca, dw)
+            lines = matrix_lines(name, circuits[name])
         except BenchError as error:
             raise BenchError(f"{name}: {error}") from None
-        results.append((name, capacitors, totals, ratio_error_pct(totals, [w for *_, w in capacitors])))
+        results.append((name, capacitors, totals, lines, ratio_error_pct(totals, [w for *_, w in capacitors])))
 
     out(f"* models: sw_cap_mim_ca {ca:.4e} F/um2, sw_cap_mim_dw {dw:.4f} um")
-    for name, capacitors, totals, error in results:
-        for (top, bottom, weight), (device, coupling) in zip(capacitors, totals):
+    for name, capacitors, totals, lines, error in results:
+        for line in lines:
+            out(line)
+        for (top, bottom, weight), (device, own, coupling) in zip(capacitors, totals):
             out(f"* {name} {top}/{bottom} weight {weight}: devices {device * 1e15:.4f} fF, "
-                f"wiring {coupling * 1e15:.4f} fF")
+                f"own wiring {own * 1e15:.4f} fF, coupling to other capacitors {coupling * 1e15:.4f} fF")
         out(f"ratio_error_pct = {error:.6f}")
     return max(error for *_, error in results)
 

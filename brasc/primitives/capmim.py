@@ -1,21 +1,26 @@
 # ----------------------------------------------------------------------
-# capmim.py   Ratio-matched MIM unit arrays with a dummy ring
+# capmim.py   Ratio-matched MIM unit arrays with shielded plate tracks
 # ----------------------------------------------------------------------
-"""Every unit is the same tile: a capm plate on its met3 bottom plate, with
-via3 cuts up to the met4 track of its own top net and a met3 tab east to the
-met2 track of its own bottom net.
+"""Every unit is the same tile: a capm plate on its met3 bottom plate, a met4
+stub from the top plate and a met2 stub from the bottom plate, both into the
+row gap above or below the unit.
 
-Each column carries one met4 track per top net over its plates, with vss
-tracks at the ends, and one met2 track per bottom net in the channel east of
-it.  Every top track crosses every unit of its column and every tab crosses
-every track of its channel, so the wiring coupling between a capacitor's two
-nets grows with its unit count and leaves the ratio alone.
+Each unit sits in its own cell of a met3 mesh on vss, so no two bottom plates
+face each other.  A row gap carries its tracks over and under that mesh:
+met4 top-plate tracks above it and met2 bottom-plate tracks below it, each
+track between vss shield lines of its own layer.  A unit's stubs pass
+through the outer shield only where its own track lies behind it, so no
+track runs over or beside a plate of another capacitor.  Top tracks leave
+west to met2 buses and bottom tracks east to met4 buses, each crossing the
+other buses with the mesh between them.
 """
 
+import itertools
 from dataclasses import dataclass
 
 from brasc.layout import sky130
 from brasc.layout.draw import Drawing, cut_positions, grow, snap, via1
+from brasc.layout.shapes import CellError
 from brasc.primitives.guard import RING_WIDTH, draw_ring
 
 R = sky130.rule
@@ -23,26 +28,46 @@ R = sky130.rule
 DUMMY = "."
 VSS   = "vss"
 
-# unit plate: capm width across the tracks and length along them
+# unit plate: capm width along the rows and length across them
 UNIT_W = 4200
 UNIT_L = 3300
 CA_NOMINAL = 2.0e-15          # F per um2, sw_cap_mim_ca
 DW_NOMINAL = 0.15             # um, sw_cap_mim_dw
 
-# tracks, tabs and buses share one width and one pitch
-TRACK_WIDTH = 400
-TRACK_PITCH = TRACK_WIDTH + R("m4.2")
-VIA_ENCLOSURE = (TRACK_WIDTH - R("via3.1")) // 2
+# The bottom plate reaches further past capm at both ends, where the via2 of
+# the bottom stub sits: capm.8 from capm, the cut, and via2.5 of met3.
+PLATE_SIDE = R("capm.3")
+PLATE_END  = snap(R("capm.8") + R("via2.4") + R("via2.1a") + R("via2.5"))
 
-# met3 bottom plate past capm, and the clear gap between two bottom plates
-PLATE_ENCLOSURE = R("capm.3")
-PLATE_SPACE = R("capm.2b") + 50
+# mesh from every bottom plate: capm.2b_a, and Magic's capm.11 from capm
+FENCE_SPACE = max(R("capm.2b_a"), R("capm.11") - PLATE_SIDE) + 60
+COLUMN_FENCE = 400
 
-# first channel track from the capm edge, so via2 keeps capm.8 from capm
-CHANNEL_OFFSET = 300
+# lines of a row gap, upward from its fence's lower edge: outer shield,
+# lower slot, centre shield, upper slot, outer shield
+# lower slot, centre shield, upper slot, outer shield; each line holds a
+# via3 with m4.3 or a via2 with via2.4
+LINE  = 340
+SPACE = R("m4.2")
+LINES = {name: (index * (LINE + SPACE), index * (LINE + SPACE) + LINE)
+         for index, name in enumerate(("outer_low", "slot_low", "centre", "slot_high", "outer_high"))}
+ROW_FENCE = 5 * LINE + 4 * SPACE
 
-# buses keep Magic's capm.11 from every capm, with 60 nm to spare
-BUS_CLEARANCE = R("capm.11") + 60
+# stubs: top in met4 west of the unit centre, bottom in met2 east of it
+TOP_STUB    = 400
+BOTTOM_STUB = 300
+STUB_OFFSET = 1000
+
+# buses beside the array: bus, space, shield, space; a junction notches the
+# mesh by ISLAND plus m3.3cd on each side, and notches of neighbouring buses
+# must keep m3.1 between them
+BUS        = 400
+BUS_SPACE  = 450
+BUS_SHIELD = 400
+BUS_PITCH  = BUS + BUS_SHIELD + 2 * BUS_SPACE
+ISLAND     = 500
+NOTCH      = ISLAND + 2 * R("m3.3cd")
+BUS_END    = 500              # a bus with one junction still meets m4.4a
 
 # clear space inside the guard ring
 RING_CLEARANCE = 500
@@ -61,27 +86,25 @@ class ArraySize:
     name:       str
     pattern:    tuple       # core rows, top row first; DUMMY marks an inner dummy
     capacitors: tuple
-    groups:     tuple       # letters whose tracks lie side by side, vss between groups
     ratio:      str
 
 
-# s: A in the centre; B's five units sum to the centre, the three inner
-#    dummies fill the 3 x 3 core
-# m: A and C on the two diagonals about the centre, B on the rest
-# l: one half's Cs (S, s) beside the centre, its Cint (I, i) spread so
-#    that its centroid falls on that Cs; the two halves mirror about x
+# A row gap has one slot for the row below it and one for the row above, so
+# a core row may hold units of two capacitors at most.
+# s: A in the centre; B's five units sum to the centre, three inner dummies
+# m: A and C in pairs about the centre, B on the rest
+# l: each half's Cs beside the centre, its Cint spread so that its centroid
+#    falls on that Cs; the n half is the p half turned half a turn
 SIZES = {
     "s": ArraySize("s", (".BB", "BA.", "B.B"),
-                   (Capacitor("A", "ta", "ba", "CA"), Capacitor("B", "tb", "bb", "CB")),
-                   ("AB",), "1:5"),
-    "m": ArraySize("m", ("BACB", "BBBB", "BCAB"),
+                   (Capacitor("A", "ta", "ba", "CA"), Capacitor("B", "tb", "bb", "CB")), "1:5"),
+    "m": ArraySize("m", ("BCBB", "ABBA", "BBCB"),
                    (Capacitor("A", "ta", "ba", "CA"), Capacitor("B", "tb", "bb", "CB"),
-                    Capacitor("C", "tc", "bc", "CC")),
-                   ("ABC",), "1:4:1"),
-    "l": ArraySize("l", ("IIii", "ISsi", "iIiI"),
+                    Capacitor("C", "tc", "bc", "CC")), "1:4:1"),
+    "l": ArraySize("l", ("IiI", "ISI", "isi", "iIi"),
                    (Capacitor("S", "tsp", "bsp", "CSP"), Capacitor("I", "tip", "bip", "CIP"),
                     Capacitor("s", "tsn", "bsn", "CSN"), Capacitor("i", "tin", "bin", "CIN")),
-                   ("SI", "si"), "1:5, 1:5"),
+                   "1:5, 1:5"),
 }
 
 
@@ -108,163 +131,322 @@ def centroid(size, letter):
     return (sum(x for x, _ in places) / len(places) - x0, sum(y for _, y in places) / len(places) - y0)
 
 
-# ----------------------------------------------------------------------
-# Geometry
-# ----------------------------------------------------------------------
-
-def _tracks(size):
-    """Top tracks and channel tracks, west to east.
-
-    Every top track of a capacitor has a track on each side at one spacing,
-    so each sees the same fringe to the plates below it; vss closes both
-    ends and parts the halves of a differential bank.
-    """
-    nets = {capacitor.letter: capacitor for capacitor in size.capacitors}
-    tops, bottoms = (VSS,), ()
-    for group in size.groups:
-        tops += tuple(nets[letter].top for letter in group) + (VSS,)
-        bottoms += (VSS,) + tuple(nets[letter].bottom for letter in group)
-    return tops, bottoms
-
-
-def _span(count):
-    return count * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH)
-
-
 def pitches(size):
-    tops, bottoms = _tracks(size)
-    column = UNIT_W + CHANNEL_OFFSET + _span(len(bottoms)) + BUS_CLEARANCE
-    row = UNIT_L + 2 * PLATE_ENCLOSURE + PLATE_SPACE
+    """Column and row pitch in nm."""
+    column = UNIT_W + 2 * PLATE_SIDE + 2 * FENCE_SPACE + COLUMN_FENCE
+    row = UNIT_L + 2 * PLATE_END + 2 * FENCE_SPACE + ROW_FENCE
     return column, row
 
 
-def _via2(drawing, x, y):
-    """One via2 centred at (x, y) with square met2 and met3 pads."""
-    half = R("via2.1a") // 2
-    cut = (snap(x - half), snap(y - half), snap(x - half) + R("via2.1a"), snap(y - half) + R("via2.1a"))
-    drawing.add_box("via2", cut)
-    drawing.add_box("met2", grow(cut, VIA_ENCLOSURE))
-    drawing.add_box("met3", grow(cut, VIA_ENCLOSURE))
-    return cut
+# ----------------------------------------------------------------------
+# Routing plan
+# ----------------------------------------------------------------------
+
+def routing(size):
+    """Direction of each core row's capacitors and the net of each gap slot.
+
+    Rows are numbered in the full grid, top dummy row 0; gap k lies between
+    rows k and k + 1.  Returns ({(row, letter): "up" or "down"},
+    {(gap, "slot_low" or "slot_high"): letter}).  Of all legal plans the
+    one with fewest tracks is taken, the first found on a tie.
+    """
+    rows = grid(size)
+    letters = [capacitor.letter for capacitor in size.capacitors]
+    choices = []
+    for index, text in enumerate(rows):
+        present = [letter for letter in letters if letter in text]
+        if len(present) > 2:
+            raise CellError(f"capmim_array_{size.name}: row {index} holds {len(present)} capacitors; "
+                            f"a row gap serves two at most")
+        if not present:
+            choices.append([{}])
+        elif len(present) == 1:
+            choices.append([{present[0]: "up"}, {present[0]: "down"}])
+        else:
+            one, other = present
+            choices.append([{one: "up", other: "down"}, {one: "down", other: "up"}])
+
+    best = None
+    for plan in itertools.product(*choices):
+        slots = {}
+        for row, directions in enumerate(plan):
+            for letter, direction in directions.items():
+                key = (row - 1, "slot_low") if direction == "up" else (row, "slot_high")
+                slots[key] = letter
+        doubled = any(slots.get((gap, "slot_low")) == slots.get((gap, "slot_high")) is not None
+                      for gap in range(len(rows) - 1))
+        if doubled:
+            continue
+        if best is None or len(slots) < len(best[1]):
+            directions = {(row, letter): direction for row, chosen in enumerate(plan)
+                          for letter, direction in chosen.items()}
+            best = (directions, slots)
+    if best is None:
+        raise CellError(f"capmim_array_{size.name}: no plan keeps one net per gap")
+    return best
 
 
-def _via3(drawing, x, y):
-    half = R("via3.1") // 2
-    cut = (snap(x - half), snap(y - half), snap(x - half) + R("via3.1"), snap(y - half) + R("via3.1"))
-    drawing.add_box("via3", cut)
-    return cut
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
 
+CUT = {"via2": R("via2.1a"), "via3": R("via3.1")}
+
+
+def _cut_line(drawing, layer, x0, y0, x1, y1, keep_out=()):
+    """Cuts along the middle of a line, every 1 um, clear of the keep-out boxes."""
+    size = CUT[layer]
+    horizontal = x1 - x0 >= y1 - y0
+    start, stop = (x0, x1) if horizontal else (y0, y1)
+    middle = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
+    for position in cut_positions(start + 200, stop - 200, size, 1000 - size):
+        box = ((position, snap(middle - size // 2), position + size, snap(middle - size // 2) + size)
+               if horizontal else
+               (snap(middle - size // 2), position, snap(middle - size // 2) + size, position + size))
+        grown = grow(box, 100)
+        if any(grown[0] < out[2] and out[0] < grown[2] and grown[1] < out[3] and out[1] < grown[3]
+               for out in keep_out):
+            continue
+        drawing.add_box(layer, box)
+
+
+def _line_pieces(x0, x1, cuts):
+    """Intervals of [x0, x1] left after removing the cut intervals."""
+    pieces, cursor = [], x0
+    for cut0, cut1 in sorted(cuts):
+        if cut0 > cursor:
+            pieces.append((cursor, cut0))
+        cursor = max(cursor, cut1)
+    if cursor < x1:
+        pieces.append((cursor, x1))
+    return pieces
+
+
+def _notched_strip(drawing, x0, y0, x1, y1, notches):
+    """A met3 strip with notches that each open at its lower or upper edge."""
+    edges = sorted({x0, x1} | {n[0] for n in notches} | {n[2] for n in notches})
+    for left, right in zip(edges, edges[1:]):
+        if right <= x0 or left >= x1:
+            continue
+        low, high = y0, y1
+        for notch in notches:
+            if notch[0] < right and left < notch[2]:
+                if notch[1] <= y0:
+                    low = max(low, notch[3])
+                if notch[3] >= y1:
+                    high = min(high, notch[1])
+        if high - low >= R("m3.1"):
+            drawing.add("met3", left, low, right, high)
+
+
+def _cut(drawing, layer, x, y):
+    """One via2 or via3 centred at (x, y)."""
+    size = CUT[layer]
+    x0, y0 = snap(x - size // 2), snap(y - size // 2)
+    return drawing.add(layer, x0, y0, x0 + size, y0 + size)
+
+
+def _stack(drawing, x, y):
+    """via2 and via3 stacked on a met3 island centred at (x, y)."""
+    half = ISLAND // 2
+    drawing.add("met3", x - half, y - half, x + half, y + half)
+    _cut(drawing, "via2", x, y)
+    _cut(drawing, "via3", x, y)
+
+
+# ----------------------------------------------------------------------
+# Array
+# ----------------------------------------------------------------------
 
 def capmim_array(size_name):
     size = SIZES[size_name]
     rows = grid(size)
-    tops, bottoms = _tracks(size)
     nets = {capacitor.letter: capacitor for capacitor in size.capacitors}
+    directions, slots = routing(size)
     column_pitch, row_pitch = pitches(size)
     drawing = Drawing(f"capmim_array_{size_name}")
 
     count_rows, count_columns = len(rows), len(rows[0])
-    north_order = tops[:-1]
-    south_order = bottoms
-    middle = (len(tops) - 1) / 2
-    dummy_track = min((index for index, net in enumerate(tops) if net == VSS), key=lambda i: abs(i - middle))
-    top_offset = snap((UNIT_W - _span(len(tops))) // 2)
-    array_top = (count_rows - 1) * row_pitch + UNIT_L
-    north = array_top + BUS_CLEARANCE
-    south = -BUS_CLEARANCE
-    north_end = north + _span(len(tops))
-    south_end = south - _span(len(bottoms))
-    plate_top = array_top + PLATE_ENCLOSURE
-    plate_bottom = -PLATE_ENCLOSURE
+    middle_row = (count_rows - 1) / 2
 
-    def top_track(column, index):
-        x0 = column * column_pitch + top_offset + index * TRACK_PITCH
-        return x0, x0 + TRACK_WIDTH
+    def capm_origin(row, column):
+        return column * column_pitch, (count_rows - 1 - row) * row_pitch
 
-    def channel_track(column, index):
-        x0 = column * column_pitch + UNIT_W + CHANNEL_OFFSET + index * TRACK_PITCH
-        return x0, x0 + TRACK_WIDTH
+    def fence_bottom(gap):
+        """Lower edge of the mesh strip of gap ``gap``, between rows gap and gap + 1."""
+        return capm_origin(gap + 1, 0)[1] + UNIT_L + PLATE_END + FENCE_SPACE
 
-    # units
+    def line(gap, name):
+        low, high = LINES[name]
+        return fence_bottom(gap) + low, fence_bottom(gap) + high
+
+    # array span in x, the outer column strips of the mesh included
+    west = -PLATE_SIDE - FENCE_SPACE - COLUMN_FENCE
+    east = (count_columns - 1) * column_pitch + UNIT_W + PLATE_SIDE + FENCE_SPACE + COLUMN_FENCE
+    north = capm_origin(0, 0)[1] + UNIT_L + PLATE_END + FENCE_SPACE
+    south = -PLATE_END - FENCE_SPACE
+
+    # bus regions: top buses west in met2, bottom buses east in met4
+    top_nets = [c.top for c in size.capacitors]
+    bottom_nets = [c.bottom for c in size.capacitors]
+    top_bus, bottom_bus = {}, {}
+    for index, net in enumerate(top_nets):
+        x1 = west - BUS_SPACE - BUS_SHIELD - BUS_SPACE - index * BUS_PITCH
+        top_bus[net] = (x1 - BUS, x1)
+    for index, net in enumerate(bottom_nets):
+        x0 = east + BUS_SPACE + BUS_SHIELD + BUS_SPACE + index * BUS_PITCH
+        bottom_bus[net] = (x0, x0 + BUS)
+    far_west = west - len(top_nets) * BUS_PITCH - BUS_SHIELD - BUS_SPACE
+    far_east = east + len(bottom_nets) * BUS_PITCH + BUS_SHIELD + BUS_SPACE
+
+    # ---- units ----------------------------------------------------------
     counts = {}
+    shield_cuts = {}            # (gap, line, layer) -> x intervals cut for stubs
     for row, text in enumerate(rows):
         for column, letter in enumerate(text):
-            x0 = column * column_pitch
-            y0 = (count_rows - 1 - row) * row_pitch
+            x0, y0 = capm_origin(row, column)
             capm = (x0, y0, x0 + UNIT_W, y0 + UNIT_L)
-            if letter == DUMMY:
-                top, bottom, prefix, track = VSS, VSS, "CD", dummy_track
-            else:
+            active = letter != DUMMY
+            if active:
                 top, bottom, prefix = nets[letter].top, nets[letter].bottom, nets[letter].device
-                track = tops.index(top)
+                direction = directions[(row, letter)]
+            else:
+                top, bottom, prefix = VSS, VSS, "CD"
+                direction = "down" if row < middle_row else "up"
             counts[prefix] = counts.get(prefix, 0) + 1
             drawing.device(f"{prefix}_{counts[prefix]}", "cap_mim_m3_1", UNIT_W, UNIT_L,
-                           dummy=letter == DUMMY, c0=top, c1=bottom)
+                           dummy=not active, c0=top, c1=bottom)
 
             drawing.add_box("capm", capm)
-            drawing.add_box("met3", grow(capm, PLATE_ENCLOSURE))
+            drawing.add("met3", x0 - PLATE_SIDE, y0 - PLATE_END, x0 + UNIT_W + PLATE_SIDE, y0 + UNIT_L + PLATE_END)
 
-            # top plate up to its own track along the plate's length
-            x_via = top_track(column, track)[0] + VIA_ENCLOSURE
-            inside = R("capm.4")
-            for y in cut_positions(y0 + inside, y0 + UNIT_L - inside, R("via3.1"), R("via3.2")):
-                drawing.add("via3", x_via, y, x_via + R("via3.1"), y + R("via3.1"))
+            # the gap this unit routes into and how far its stubs reach
+            if direction == "up":
+                gap, outer, slot = row - 1, "outer_low", "slot_low"
+            else:
+                gap, outer, slot = row, "outer_high", "slot_high"
+            reach = line(gap, slot) if active else line(gap, outer)
+            centre = x0 + UNIT_W // 2
 
-            # bottom plate tab across the whole channel, via2 on its own track
-            y_middle = y0 + snap(UNIT_L // 2)
-            tab_end = channel_track(column, len(bottoms) - 1)[1]
-            drawing.add("met3", x0 + UNIT_W, y_middle - TRACK_WIDTH // 2, tab_end, y_middle + TRACK_WIDTH // 2)
-            x_track = channel_track(column, bottoms.index(bottom))
-            _via2(drawing, (x_track[0] + x_track[1]) // 2, y_middle)
+            # top stub with its via3 column along the plate
+            tx0, tx1 = centre - STUB_OFFSET - TOP_STUB // 2, centre - STUB_OFFSET + TOP_STUB // 2
+            near = R("capm.4") - R("m4.3")
+            if direction == "up":
+                drawing.add("met4", tx0, y0 + near, tx1, reach[1])
+            else:
+                drawing.add("met4", tx0, reach[0], tx1, y0 + UNIT_L - near)
+            cut_x = snap(centre - STUB_OFFSET - R("via3.1") // 2)
+            for y in cut_positions(y0 + R("capm.4"), y0 + UNIT_L - R("capm.4"), R("via3.1"), R("via3.2")):
+                drawing.add("via3", cut_x, y, cut_x + R("via3.1"), y + R("via3.1"))
 
-    # met4 tracks from the bottom plates of the lowest row to the last north bus
-    for column in range(count_columns):
-        for index, net in enumerate(tops):
-            x0, x1 = top_track(column, index)
-            drawing.add("met4", x0, plate_bottom, x1, north_end)
-            for bus, bus_net in enumerate(north_order):
-                if bus_net == net:
-                    _via3(drawing, (x0 + x1) // 2, north + bus * TRACK_PITCH + TRACK_WIDTH // 2)
+            # bottom stub from a via2 at the plate's end
+            bx0, bx1 = centre + STUB_OFFSET - BOTTOM_STUB // 2, centre + STUB_OFFSET + BOTTOM_STUB // 2
+            cut = R("via2.1a")
+            gap_to_cut = R("capm.8") + R("via2.4")
+            via_x = snap(centre + STUB_OFFSET - cut // 2)
+            if direction == "up":
+                via_y = y0 + UNIT_L + gap_to_cut
+                drawing.add("met2", bx0, via_y - R("via2.5"), bx1, reach[1])
+            else:
+                via_y = y0 - gap_to_cut - cut
+                drawing.add("met2", bx0, reach[0], bx1, via_y + cut + R("via2.5"))
+            drawing.add("via2", via_x, via_y, via_x + cut, via_y + cut)
 
-    # met2 channel tracks from the last south bus to the top plates
-    for column in range(count_columns):
-        for index, net in enumerate(bottoms):
-            x0, x1 = channel_track(column, index)
-            drawing.add("met2", x0, south_end, x1, plate_top)
-            for bus, bus_net in enumerate(south_order):
-                if bus_net == net:
-                    _via2(drawing, (x0 + x1) // 2, south - bus * TRACK_PITCH - TRACK_WIDTH // 2)
+            if active:
+                shield_cuts.setdefault((gap, outer, "met4"), []).append((tx0 - SPACE, tx1 + SPACE))
+                shield_cuts.setdefault((gap, outer, "met2"), []).append((bx0 - SPACE, bx1 + SPACE))
 
-    # buses in track order, vss nearest the array and between the halves
-    west_top, east_top = top_track(0, 0)[0], top_track(count_columns - 1, len(tops) - 1)[1]
-    west_bottom, east_bottom = channel_track(0, 0)[0], channel_track(count_columns - 1, len(bottoms) - 1)[1]
+    # ---- mesh -------------------------------------------------------------
+    # junctions of each track with its bus, and the notches they cut
+    junctions = []              # (gap, slot, net, x, kind)
+    for (gap, slot), letter in sorted(slots.items()):
+        for net, bus, kind in ((nets[letter].top, top_bus, "top"), (nets[letter].bottom, bottom_bus, "bottom")):
+            x = (bus[net][0] + bus[net][1]) // 2
+            junctions.append((gap, slot, net, x, kind))
+
+    notches = {}
+    for gap, slot, _, x, _ in junctions:
+        low, high = line(gap, slot)
+        y = (low + high) // 2
+        box_y = (fence_bottom(gap), y + NOTCH // 2) if slot == "slot_low" else \
+                (y - NOTCH // 2, fence_bottom(gap) + ROW_FENCE)
+        notches.setdefault(gap, []).append((x - NOTCH // 2, box_y[0], x + NOTCH // 2, box_y[1]))
+
+    # row strips through both bus regions, and the outer strips north and south
+    for gap in range(count_rows - 1):
+        _notched_strip(drawing, far_west, fence_bottom(gap), far_east, fence_bottom(gap) + ROW_FENCE,
+                       notches.get(gap, []))
+    drawing.add("met3", far_west, north, far_east, north + COLUMN_FENCE)
+    drawing.add("met3", far_west, south - COLUMN_FENCE, far_east, south)
+
+    # column strips, each with a met4 shield over it in every row band
+    for column in range(count_columns + 1):
+        x0 = column * column_pitch - PLATE_SIDE - FENCE_SPACE - COLUMN_FENCE
+        drawing.add("met3", x0, south - COLUMN_FENCE, x0 + COLUMN_FENCE, north + COLUMN_FENCE)
+        middle = x0 + COLUMN_FENCE // 2
+        for row in range(count_rows):
+            bottom = line(row, "outer_high")[0] if row < count_rows - 1 else south - COLUMN_FENCE
+            top = line(row - 1, "outer_low")[1] if row > 0 else north + COLUMN_FENCE
+            drawing.add("met4", middle - LINE // 2, bottom, middle + LINE // 2, top)
+            _cut_line(drawing, "via3", middle - LINE // 2, bottom, middle + LINE // 2, top)
+
+    # ---- gap lines --------------------------------------------------------
+    for gap in range(count_rows - 1):
+        keep_out = notches.get(gap, [])
+        for name in ("outer_low", "centre", "outer_high"):
+            y0, y1 = line(gap, name)
+            for layer, via, span in (("met4", "via3", (far_west, east)), ("met2", "via2", (west, far_east))):
+                for x0, x1 in _line_pieces(*span, shield_cuts.get((gap, name, layer), [])):
+                    drawing.add(layer, x0, y0, x1, y1)
+                    _cut_line(drawing, via, x0, y0, x1, y1, keep_out)
+
+        for slot in ("slot_low", "slot_high"):
+            letter = slots.get((gap, slot))
+            if letter is None:
+                continue
+            y0, y1 = line(gap, slot)
+            top, bottom = nets[letter].top, nets[letter].bottom
+            drawing.add("met4", top_bus[top][0], y0, east, y1)
+            drawing.add("met2", west, y0, bottom_bus[bottom][1], y1)
+
+    # ---- buses --------------------------------------------------------------
     buses = {}
-    for index, net in enumerate(north_order):
-        y0 = north + index * TRACK_PITCH
-        buses.setdefault(net, []).append(drawing.add("met3", west_top, y0, east_top, y0 + TRACK_WIDTH))
-    for index, net in enumerate(south_order):
-        y1 = south - index * TRACK_PITCH
-        buses.setdefault(net, []).append(drawing.add("met3", west_bottom, y1 - TRACK_WIDTH, east_bottom, y1))
+    for gap, slot, net, x, kind in junctions:
+        low, high = line(gap, slot)
+        _stack(drawing, x, (low + high) // 2)
+    for kind, table, layer, via in (("top", top_bus, "met2", "via2"), ("bottom", bottom_bus, "met4", "via3")):
+        for net, (x0, x1) in table.items():
+            ys = [(line(gap, slot)[0] + line(gap, slot)[1]) // 2
+                  for gap, slot, name, _, k in junctions if name == net and k == kind]
+            buses[net] = drawing.add(layer, x0, min(ys) - BUS_END, x1, max(ys) + BUS_END)
 
-    # guard ring round everything drawn so far
+        # shields beside every bus, on the mesh strips they cross
+        edges = [x0 - BUS_SPACE - BUS_SHIELD for x0, _ in table.values()] + \
+                [x1 + BUS_SPACE for _, x1 in table.values()]
+        for x0 in sorted(set(edges)):
+            drawing.add(layer, x0, south - COLUMN_FENCE, x0 + BUS_SHIELD, north + COLUMN_FENCE)
+            for gap in range(count_rows - 1):
+                _cut(drawing, via, x0 + BUS_SHIELD // 2, fence_bottom(gap) + ROW_FENCE // 2)
+
+    # ---- ring ---------------------------------------------------------------
     inner = grow(drawing.bbox(), RING_CLEARANCE)
     ring = draw_ring(drawing, "p", VSS, inner)
     outer = grow(inner, RING_WIDTH)
 
-    # vss buses run on over the ring's sides and drop onto its met1
-    for bus in buses[VSS]:
-        y_middle = (bus.y0 + bus.y1) // 2
+    # the outer strips run on over the ring's sides and drop onto its met1
+    for y0, y1 in ((north, north + COLUMN_FENCE), (south - COLUMN_FENCE, south)):
+        y_middle = (y0 + y1) // 2
         x_west, x_east = outer[0] + RING_WIDTH // 2, outer[2] - RING_WIDTH // 2
-        drawing.add("met3", x_west - VIA_ENCLOSURE - R("via2.1a") // 2, bus.y0,
-                    x_east + VIA_ENCLOSURE + R("via2.1a") // 2, bus.y1)
+        drawing.add("met3", x_west - 200, y0, x_east + 200, y1)
         for x in (x_west, x_east):
-            _via2(drawing, x, y_middle)
+            cut = _cut(drawing, "via2", x, y_middle)
+            drawing.add_box("met2", grow(cut.box, 100))
             via1(drawing, x, y_middle)
 
-    # ports
+    # ---- ports --------------------------------------------------------------
     for capacitor in size.capacitors:
-        drawing.pin(capacitor.top, buses[capacitor.top][0])
-        drawing.pin(capacitor.bottom, buses[capacitor.bottom][0])
+        drawing.pin(capacitor.top, buses[capacitor.top])
+        drawing.pin(capacitor.bottom, buses[capacitor.bottom])
     drawing.pin(VSS, ring["bottom"], "inout", "ground")
 
     units = {capacitor.letter: sum(text.count(capacitor.letter) for text in size.pattern)
