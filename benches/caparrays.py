@@ -310,15 +310,19 @@ def capacitances(circuit, capacitors, ca, dw):
 
 
 def ratio_error_pct(totals, weights):
-    """Spread of capacitance per unit of weight, in % of the least, coupling at its worst sign.
+    """Spread of capacitance per unit of weight, in % of the less, coupling at its worst sign.
 
     Each capacitor is its devices and own wiring, plus or minus its coupling
-    to the other capacitors; the figure takes the largest with the coupling
-    added against the least with it taken away.
+    to the other capacitors.  Over every ordered pair of two different
+    capacitors the figure takes the first with its coupling added against
+    the second with its coupling taken away, and keeps the largest.
     """
+    if len(totals) < 2:
+        raise BenchError("a ratio needs two capacitors")
     high = [(device + own + coupling) / weight for (device, own, coupling), weight in zip(totals, weights)]
     low = [(device + own - coupling) / weight for (device, own, coupling), weight in zip(totals, weights)]
-    return 100 * (max(high) / min(low) - 1)
+    spreads = [high[one] / low[other] for one in range(len(totals)) for other in range(len(totals)) if one != other]
+    return 100 * (max(spreads) - 1)
 
 
 # ----------------------------------------------------------------------

@@ -229,17 +229,16 @@ its length.
 The arrays ``capmim_array_{s,m,l}`` are built from one unit capacitor,
 sky130_fd_pr__cap_mim_m3_1, with its bottom plate on met3 and its top plate
 on capm, contacted by via3 to met4. Every unit in a cell is the same tile:
-the same plate, the same via3 cuts to its top track and the same met3 tab to
-its bottom track. The units sit on one pitch in each direction, each
-capacitor's units are spread so that its centroid falls where the design
-needs it, and a ring of dummy units with both plates on ``vss`` surrounds the
-array, so every working unit has a unit on all eight sides.
+the same plate, the same via3 cuts, a met4 stub from its top plate and a met2
+stub from its bottom plate, both of one length. The units sit on one pitch
+in each direction, each capacitor's units are spread so that its centroid
+falls where the design needs it, and a ring of dummy units with both plates
+on ``vss`` surrounds the array, so every working unit has a unit on all
+eight sides.
 
-The unit is the integrator's Cs. Its capm is 4.2 um across the met4 tracks
-and 3.3 um along them. Five tracks fit on it with their via3 cuts, and the
-outer ``vss`` tracks of ``capmim_array_l`` reach 0.2 um past it. The kit's
-subcircuit gives its capacitance as sw_cap_mim_ca (w + dw) (l + dw), which
-at the three corners is listed below.
+The unit is the integrator's Cs. Its capm is 4.2 um along the rows and
+3.3 um across them. The kit's subcircuit gives its capacitance as
+sw_cap_mim_ca (w + dw) (l + dw), which at the three corners is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -277,28 +276,37 @@ their ports, in SPICE order, are listed below.
    * - ``capmim_array_s``
      - ta ba tb bb vss
      - A 1, B 5 (1:5); 19 dummies
-     - 39.07 x 31.55 um, 1232.7 um2
+     - 47.73 x 47.58 um, 2271.0 um2
    * - ``capmim_array_m``
      - ta ba tb bb tc bc vss
      - A 2, B 8, C 2 (1:4:1); 18 dummies
-     - 50.97 x 32.95 um, 1679.5 um2
+     - 58.53 x 47.58 um, 2784.9 um2
    * - ``capmim_array_l``
      - tsp bsp tip bip tsn bsn tin bin vss
      - Cs 1 and Cint 5 per half; 18 dummies
-     - 59.43 x 35.75 um, 2124.6 um2
+     - 54.53 x 57.15 um, 3116.4 um2
 
 A port name is the plate (``t`` top, ``b`` bottom) followed by the
 capacitor. In ``capmim_array_l`` the capacitor is ``s`` for Cs or ``i`` for
 Cint, and the last letter is the half, ``p`` or ``n``. Each device line
 names the top plate first, as the kit subcircuit and the LVS deck expect.
 
+The top plates are the summing-node side. In a switched-capacitor stage the
+bottom plates are driven and the top plates meet the amplifier's virtual
+ground, so the capacitance that sets a ratio is the charge into a top plate
+per volt on its own bottom plate. Wiring from a plate to ``vss`` moves no
+charge from one capacitor to another and is not part of the ratio, while
+any wiring from a plate to another capacitor's net carries charge that the
+ratio does not intend, and counts as error (section 6.4).
+
 6.2 Placement
 -------------
 
 In the drawings below each letter is one unit, a dot is a dummy, north is up,
-and the outer ring of dots is the dummy ring. The row pitch is 4.83 um in
-all three cells; the column pitch is 7.7, 8.4 and 9.8 um, because the
-channel beside each column widens with the number of bottom tracks.
+and the outer ring of dots is the dummy ring. The column pitch is 7.4 um and
+the row pitch 9.57 um in all three cells. A row gap carries one track slot
+for the row below it and one for the row above (section 6.3), so a core row
+holds units of two capacitors at most, and the patterns are chosen so.
 
 ``capmim_array_s`` puts A in the centre. Five units cannot all stand in
 pairs about the centre, so B takes five of the eight places around A whose
@@ -313,65 +321,80 @@ centroids lie exactly on the array centre.
     .  B  .  B  .
     .  .  .  .  .
 
-``capmim_array_m`` puts A and C on the two diagonals next to the centre and
-B on the other eight places. All three centroids lie on the array centre.
+``capmim_array_m`` puts the two A units at the ends of the middle row and the
+two C units on a diagonal about the centre, with B on the other eight
+places. All three centroids lie on the array centre.
 
 ::
 
     .  .  .  .  .  .
-    .  B  A  C  B  .
-    .  B  B  B  B  .
-    .  B  C  A  B  .
+    .  B  C  B  B  .
+    .  A  B  B  A  .
+    .  B  B  C  B  .
     .  .  .  .  .  .
 
 ``capmim_array_l`` holds both halves of a differential bank, Cs (``S`` in
-the p half, ``s`` in the n half) and Cint (``I`` and ``i``). A Cs of one
-unit can only have its centroid at the array centre by sitting there, and
-two of them cannot. Each Cs therefore sits beside the centre, and its
-half's Cint is spread so that the centroid of Cint falls on that Cs, half a
-column pitch from the centre. Cs and Cint of one half share a centroid, so
-a linear gradient leaves each half's Cs/Cint ratio alone, and the n half is
-the mirror image of the p half.
+the p half, ``s`` in the n half) and Cint (``I`` and ``i``), in a core of
+four rows and three columns. A Cs of one unit can only have its centroid at
+the array centre by sitting there, and two of them cannot. Each Cs therefore
+sits beside the centre, half a row pitch above or below it, and its half's
+Cint is spread so that the centroid of Cint falls on that Cs. Cs and Cint of
+one half share a centroid, so a linear gradient leaves each half's Cs/Cint
+ratio alone, and the n half is the p half turned half a turn about the
+centre.
 
 ::
 
-    .  .  .  .  .  .
-    .  I  I  i  i  .
-    .  I  S  s  i  .
-    .  i  I  i  I  .
-    .  .  .  .  .  .
+    .  .  .  .  .
+    .  I  i  I  .
+    .  I  S  I  .
+    .  i  s  i  .
+    .  i  I  i  .
+    .  .  .  .  .
 
 6.3 Routing
 -----------
 
-Each column carries met4 tracks 0.4 um wide on a 0.7 um pitch over its
-plates: one per top net, with ``vss`` tracks at both ends and, in
-``capmim_array_l``, one more between the halves. A unit's top plate joins
-its own track through a column of via3 cuts along the plate, so a top plate
-has no strap at all. Every capacitor's track has a track on each side at one
-spacing, so each sees the same fringe to the plates below it.
+Each unit sits in its own cell of a met3 mesh on ``vss``. The mesh keeps
+1.26 um from every bottom plate, past capm.2b_a (1.2 um) and, with the plate's
+0.14 um margin, past Magic's capm.11 (1.34 um) from capm. No two bottom
+plates therefore face each other. The study
+``python3 benches/studies/mim_neighbours.py`` extracts two bare units side by
+side with Magic: their bottom plates couple 0.161 fF at 1.25 um apart,
+0.083 fF at 2.8 um, and not at all at 2.8 um with a 0.4 um met3 line on
+``vss`` between them.
 
-The bottom plates leave east through a met3 tab 0.4 um wide that crosses the
-whole channel beside the column, and a via2 joins the tab to the met2 track
-of its own net. Every tab has the same length whatever net it lands on. The
-channel holds one met2 track per bottom net, with ``vss`` next to the plate
-(and between the halves in ``capmim_array_l``).
+A row gap is 5.42 um high. Its mesh strip is 2.9 um high and carries five
+lines 0.34 um wide on a 0.64 um pitch, the same in met4 above the strip and
+in met2 below it: an outer shield, the slot for the row below, a centre
+shield, the slot for the row above, and another outer shield. A slot holds
+one capacitor's top-plate track in met4 and its bottom-plate track in met2,
+with the mesh between them. The shields are on ``vss``, with a via3 or via2
+to the strip every micrometre. Every track thus has a shield of its own
+layer on both sides and the mesh on its other face. The column gaps are
+2.92 um wide, with a mesh line 0.4 um wide and a met4 shield over it.
 
-Every top track runs over every unit of its column, and every tab crosses
-every track of its channel. The coupling that the extraction finds between a
-capacitor's two nets, about 0.30 fF per unit, therefore grows with the unit
-count and leaves the ratio alone.
+A unit's top stub, 0.4 um wide, runs in met4 from a column of via3 cuts along
+its capm into the row gap above or below the unit, and its bottom stub,
+0.3 um wide, runs in met2 from a via2 at the end of its bottom plate into the
+same gap. Where a working unit's stubs enter, the outer shields are cut
+0.3 um either side of each stub, and the stubs end on the unit's own
+tracks. A dummy's stubs end on the outer shields, which are ``vss``. No
+met4 lies over a plate other than its own unit's stub, and no met2 under one,
+and every track runs over or under the mesh strip, away from every plate.
+Which slot each capacitor takes is worked out by ``capmim.routing``: of the
+plans that keep one net per slot and never one net in both slots of a gap,
+it takes the one with fewest tracks.
 
-The met4 tracks end on met3 buses north of the array and the met2 tracks on
-met3 buses south of it, with the ``vss`` bus nearest the array and another
-``vss`` bus between the halves of ``capmim_array_l``. The buses keep 1.4 um
-from every capm, past Magic's capm.11 of 1.34 um. The top-plate ports are
-labelled on the north buses, the bottom-plate ports on the south buses and
-``vss`` on the ring's met1. Each ``vss`` bus runs on over both sides of the
-ring and drops to its met1 through via2 and via1.
-
-The dummies take their top plate to the ``vss`` met4 track and their bottom
-plate to the ``vss`` met2 track, in the same tile as a working unit.
+The top tracks leave west to met2 buses and the bottom tracks east to met4
+buses, one bus per net, 0.4 um wide on a 1.7 um pitch with a ``vss`` shield
+between neighbouring buses. A track crosses the buses of other nets with the
+mesh strip between them, and reaches its own bus through a stack of via2 and
+via3 on a met3 island 0.5 um square, set in a notch of the strip that keeps
+m3.3cd (0.4 um) from the island. The top-plate ports are labelled on the west
+buses, the bottom-plate ports on the east buses, and ``vss`` on the ring's
+met1. The mesh strips north and south of the array run on over both sides of
+the ring and drop to its met1 through via2 and via1.
 
 6.4 Bench
 ---------
@@ -381,29 +404,43 @@ A command bench's ``cell`` may be a list: with all three arrays listed,
 ``$SIGNOFF_NETLIST`` holds the three extracted subcircuits in one file, so
 one run per corner covers the three arrays and the row judges all of them.
 
-For each capacitor the bench adds up every kit MIM device between its top
+For each capacitor X the bench adds up every kit MIM device between its top
 and bottom nets, each as sw_cap_mim_ca (w + dw) (l + dw), and every wiring
-capacitor between the same two nets, in either node order. The pieces that
-an R+C extraction gives a net (``ta__label0xt0``) count as the net. The model
-parameters come from the files that ``$SIGNOFF_HEADER`` includes at that
-corner; the bench also checks that the kit subcircuit still computes its
-capacitance in this form, and refuses a header with a Monte Carlo switch on.
-It divides each capacitor by its weight in the design ratio (1:5, 1:4:1 and
-1:5 per half) and prints the spread of those values,
-``ratio_error_pct = 100 (largest / least - 1)``, once per array. Any input it
-cannot read in full (a missing, empty or garbled netlist, a missing array,
-port or header file, an unknown element) makes it exit non-zero before it
-prints any figure.
+capacitor between the same two nets, in either node order, to give C(X). It
+also adds up the coupling K(X), every wiring capacitor from either plate of X
+to a net of another capacitor, so that a coupling between two capacitors
+counts against both. The pieces that an R+C extraction gives a net
+(``ta__label0xt0``) count as the net, and a wiring capacitor that reaches a
+net which is no port stops the bench. The model parameters come from the
+files that ``$SIGNOFF_HEADER`` includes at that corner; the bench also
+checks that the kit subcircuit still computes its capacitance in this form,
+and refuses a header with a Monte Carlo switch on.
 
-Couplings between different capacitors and to ``vss`` are not part of the
-figure.
+With w(X) the weight of X in the design ratio (1:5, 1:4:1 and 1:5 per half),
+the figure of an array takes the coupling at its worst sign,
+
+    ratio_error_pct = 100 (max over X, Y of [C(X) + K(X)] w(Y) / ([C(Y) - K(Y)] w(X)) - 1)
+
+over every ordered pair of two different capacitors. The bench prints each
+array's whole matrix of wiring capacitance between its ports as comment
+lines, each capacitor's C(X) split into devices and wiring with its K(X),
+and then the figure. Any input it cannot read in full (a missing, empty or
+garbled netlist, a missing array, port or header file, an unknown element)
+makes it exit non-zero before it prints any figure.
+
+``tests/test_caparrays.py`` runs the bench on small netlists written by the
+test: couplings between capacitors of 1.01 % and 0.99 % of the figure, on
+each pairing of plates, a coupling between the halves of the bank, unequal
+figures in both array orders, couplings to ``vss`` left out, the printed
+matrix, and the inputs that must fail.
 
 6.5 Figures
 -----------
 
 The figures below come from ``signoff run signoff/primitives.toml`` (signoff
-1.6c) on the cells committed with this datasheet, row cap_ratio_error, limit 1 %. The row is
-met at all three corners, with its worst value 0.032 % at ff.
+1.6c) on the cells committed with this datasheet, row cap_ratio_error, limit
+1 %. The row is met at all three corners, with its worst value 0.0153 % at
+ff.
 
 .. list-table::
    :header-rows: 1
@@ -414,17 +451,88 @@ met at all three corners, with its worst value 0.032 % at ff.
      - ``capmim_array_m``
      - ``capmim_array_l``
    * - tt
-     - 0.0073 %
-     - 0.0271 %
-     - 0.0202 %
+     - 0.00035 %
+     - 0.00977 %
+     - 0.01302 %
    * - ss
-     - 0.0062 %
-     - 0.0232 %
-     - 0.0173 %
+     - 0.00030 %
+     - 0.00836 %
+     - 0.01115 %
    * - ff
-     - 0.0086 %
-     - 0.0319 %
-     - 0.0238 %
+     - 0.00042 %
+     - 0.01150 %
+     - 0.01533 %
+
+The bench's print at tt in the same run gives the split below. The own wiring
+is 0.556 fF per unit in every capacitor. The largest coupling between two
+capacitors is 4 aF, between the bottom plates of B and C in
+``capmim_array_m`` and between those of the two Cint in ``capmim_array_l``,
+and ``capmim_array_s`` has none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Array
+     - Capacitor
+     - Devices
+     - Own wiring
+     - Coupling
+     - Top to vss
+   * - ``capmim_array_s``
+     - A
+     - 30.015 fF
+     - 0.556 fF
+     - 0
+     - 12.03 fF
+   * - ``capmim_array_s``
+     - B
+     - 150.075 fF
+     - 2.780 fF
+     - 0
+     - 42.68 fF
+   * - ``capmim_array_m``
+     - A
+     - 60.030 fF
+     - 1.112 fF
+     - 0.002 fF
+     - 14.56 fF
+   * - ``capmim_array_m``
+     - B
+     - 240.120 fF
+     - 4.448 fF
+     - 0.006 fF
+     - 50.20 fF
+   * - ``capmim_array_m``
+     - C
+     - 60.030 fF
+     - 1.112 fF
+     - 0.004 fF
+     - 32.00 fF
+   * - ``capmim_array_l``
+     - Cs, p
+     - 30.015 fF
+     - 0.556 fF
+     - 0.002 fF
+     - 12.02 fF
+   * - ``capmim_array_l``
+     - Cint, p
+     - 150.075 fF
+     - 2.779 fF
+     - 0.006 fF
+     - 42.93 fF
+   * - ``capmim_array_l``
+     - Cs, n
+     - 30.015 fF
+     - 0.556 fF
+     - 0.002 fF
+     - 13.00 fF
+   * - ``capmim_array_l``
+     - Cint, n
+     - 150.075 fF
+     - 2.779 fF
+     - 0.006 fF
+     - 45.90 fF
 
 The same run gives the layout figures below.
 
@@ -436,107 +544,74 @@ The same run gives the layout figures below.
      - area_um2
      - wiring_fF
    * - ``capmim_array_s``
-     - 1232.7
-     - 127.9
+     - 2271.0
+     - 112.9
    * - ``capmim_array_m``
-     - 1679.5
-     - 224.8
+     - 2784.9
+     - 201.5
    * - ``capmim_array_l``
-     - 2124.6
-     - 352.1
+     - 3116.4
+     - 234.2
 
 6.6 Cross-Check
 ---------------
 
 ``tests/test_crosscheck_caparrays.py`` extracts the three arrays with
-``signoff extract signoff/primitives.toml`` and runs ngspice at tt on the
-extracted netlists. Each capacitor in turn has its top plate driven with 1 V
-at 1 MHz while every other port is held at 0 V, so its bottom plate is a
-virtual ground, and the imaginary part of the current into that plate gives
-the capacitance that carries charge from plate to plate. The test holds
-each capacitance within 0.01 % of the bench's sum and each array's ratio
-error within 0.002 percentage points of the bench's figure, and it passes.
-The same deck, run once outside pytest with more digits printed, gives the
-values below.
+``signoff extract signoff/primitives.toml`` and runs ngspice at tt and
+1 MHz on the extracted netlists with each net in its role. Each bottom plate
+in turn is driven with 1 V while every top plate sits at a virtual ground,
+which gives the charge into each summing node, and each top plate in turn is
+driven, which gives the couplings between summing nodes. Every port that is
+not driven is held at 0 V by a source whose current is read, so the run
+measures the whole matrix of capacitance between the ports, the MIM devices
+through the kit's own subcircuit. The test holds each capacitor within
+0.01 % of the bench's C(X), each coupling between two capacitors within
+0.5 aF and 1 % of the bench's matrix, the simulated matrix symmetric, and
+each array's ratio error, worked out from the simulated matrix by the
+bench's formula, within 0.002 percentage points of the bench's figure. It
+also holds every coupling between two capacitors under 0.3 fF, 1 % of a
+unit.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 25 25
-
-   * - Array
-     - Capacitor
-     - Bench sum
-     - AC transfer
-   * - ``capmim_array_s``
-     - A
-     - 30.3154 fF
-     - 30.3154 fF
-   * - ``capmim_array_s``
-     - B
-     - 151.5662 fF
-     - 151.5662 fF
-   * - ``capmim_array_m``
-     - A
-     - 60.6267 fF
-     - 60.6267 fF
-   * - ``capmim_array_m``
-     - B
-     - 242.4833 fF
-     - 242.4833 fF
-   * - ``capmim_array_m``
-     - C
-     - 60.6372 fF
-     - 60.6372 fF
-   * - ``capmim_array_l``
-     - Cs, p
-     - 30.3168 fF
-     - 30.3168 fF
-   * - ``capmim_array_l``
-     - Cint, p
-     - 151.5536 fF
-     - 151.5536 fF
-   * - ``capmim_array_l``
-     - Cs, n
-     - 30.3118 fF
-     - 30.3118 fF
-   * - ``capmim_array_l``
-     - Cint, n
-     - 151.5625 fF
-     - 151.5625 fF
+The same test plants 0.3 fF between ``ta`` and ``tb`` of
+``capmim_array_s``, and in a second case between ``ta`` and ``bb``, in the
+simulated netlist only, and requires the comparison to name that coupling
+and the simulated ratio error to rise by more than one percentage point.
+The extraction has no coupling between ``ta`` and ``tb`` at all, so doubling
+it would plant nothing, and 1 % of a unit is planted instead. The earlier
+cross-check held every other port at 0 V while driving one top plate and
+read only the current into its own bottom plate, so it could not see a
+coupling between two top plates.
 
 6.7 Fault
 ---------
 
 The planted fault ``tests/faults/mim_spacing_cut.patch`` moves one B unit of
-``capmim_array_m`` 0.7 um towards the C unit below it, so that their capm
-plates stand 0.83 um apart, under capm.2a (0.84 um). In
+``capmim_array_m`` 2.4 um east, towards the B unit beside it, so that their
+capm plates stand 0.8 um apart, under capm.2a (0.84 um). In
 ``signoff run signoff/primitives.toml --only faults`` the drc check catches
-it, with the KLayout deck's capm.2a at (19.955, 13.36) um.
+it.
 
 6.8 Limits and Open Points
 --------------------------
 
-The Cs units of ``capmim_array_l`` are half a column pitch off the array
-centre, as set out under Placement. A gradient along x therefore shifts the
-two halves against each other, while each half's Cs/Cint ratio keeps its
-shared centroid.
-
 Signoff extracts once, so the wiring capacitance is the same at every corner
 and only the MIM devices follow the corner's parameters.
 
-Magic's extraction puts no capm between met4 and met3, so a met4 track over
-a plate counts as coupling to the bottom plate. This is the 0.30 fF per unit
-above, about 1 % of the unit. The layout keeps it equal for every unit; the
-figure it adds to each capacitor is the extraction's, not a measurement.
+Magic's extraction puts no capm between met4 and met3, so the met4 stub over
+a unit's own plate counts as coupling to its own bottom plate. The own
+wiring of 0.556 fF per unit, about 1.9 % of the unit, holds this and the
+stubs' coupling to each other. It is the same for every unit and so leaves
+the ratio alone; the figure is the extraction's, not a measurement.
 
-The adjacent top tracks of one group couple strongly: 18.4 fF between ta and
-tb in ``capmim_array_s``, 23.0 fF between ta and tb and between tb and tc in
-``capmim_array_m``, and 24.8 fF between Cs and Cint of each half in
-``capmim_array_l``. Each top track also couples about 0.30 fF to the bottom
-plate of every other capacitor's unit it crosses. Between the halves of
-``capmim_array_l`` the ``vss`` track and bus keep the top-to-top coupling
-to 0.5 fF. The ratio row leaves these out by its definition; the
-integrator's capacitor bank must count them where they load its nodes.
+The top plates' wiring to ``vss`` is not in proportion to the unit count: a
+single-unit Cs carries 12.0 fF to 13.0 fF, a five-unit Cint 42.9 fF to
+45.9 fF. The tracks run over the mesh and between shields, so this
+capacitance follows track length. It does not enter the ratio, but it loads
+the summing node and lowers an integrator's feedback factor, and the
+capacitor bank must count it.
+
+The shielded routing costs area: the arrays grew from 1232.7, 1679.5 and
+2124.6 um2 with unshielded tracks to 2271.0, 2784.9 and 3116.4 um2.
 
 Mismatch of the units (the kit's sw_mm_cmim) is not simulated; the row has
 no samples.
@@ -1238,14 +1313,14 @@ datasheet.
      - 30.61 x 30.61
      - 936.97
    * - ``capmim_array_s``
-     - 39.07 x 31.55
-     - 1232.66
+     - 47.73 x 47.58
+     - 2270.99
    * - ``capmim_array_m``
-     - 50.97 x 32.95
-     - 1679.46
+     - 58.53 x 47.58
+     - 2784.86
    * - ``capmim_array_l``
-     - 59.43 x 35.75
-     - 2124.62
+     - 54.53 x 57.15
+     - 3116.39
    * - ``resstring_xhigh_s``
      - 10.78 x 11.67
      - 125.80

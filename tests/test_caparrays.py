@@ -110,9 +110,58 @@ def test_net_pieces_count_as_their_net(tmp_path):
         printed(run(tmp_path, cases.netlist(pieces, pieces=True)))
 
 
-def test_coupling_to_other_nets_is_left_out(tmp_path):
-    extra = {"capmim_array_s": [("ta", "bb", 3e-15), ("ta", "tb", 5e-15), ("ba", "vss", 4e-15)]}
+def test_coupling_to_vss_is_left_out(tmp_path):
+    extra = {"capmim_array_s": [("ta", "vss", 3e-15), ("bb", "vss", 5e-15), ("ba", "vss", 4e-15)]}
     assert printed(run(tmp_path, cases.netlist(extra))) == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+# A coupling c between A (one unit U) and B (five units) counts against both,
+# so the worst spread is B high against A low, (U + c / 5) / (U - c) - 1.
+def _coupling_for(error_pct):
+    share = error_pct / 100
+    return share * cases.UNIT / (1.2 + share)
+
+
+@pytest.mark.parametrize("one, other", [("ta", "tb"), ("ta", "bb"), ("ba", "tb"), ("ba", "bb")])
+def test_coupling_between_capacitors_just_past_one_percent(tmp_path, one, other):
+    extra = {"capmim_array_s": [(one, other, _coupling_for(1.01))]}
+    values = printed(run(tmp_path, cases.netlist(extra)))
+    assert values[0] == pytest.approx(1.01, abs=1e-6)
+
+
+def test_coupling_between_capacitors_just_under_one_percent(tmp_path):
+    extra = {"capmim_array_s": [("ta", "tb", _coupling_for(0.99))]}
+    assert printed(run(tmp_path, cases.netlist(extra)))[0] == pytest.approx(0.99, abs=1e-6)
+
+
+def test_coupling_between_halves_of_the_bank_counts(tmp_path):
+    extra = {"capmim_array_l": [("tsp", "bin", 0.3e-15)]}
+    values = printed(run(tmp_path, cases.netlist(extra)))
+    unit = cases.UNIT
+    assert values[2] == pytest.approx(100 * ((unit + 0.3e-15 / 5) / (unit - 0.3e-15) - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [None, ["capmim_array_l", "capmim_array_m", "capmim_array_s"]])
+def test_worst_of_unequal_couplings_in_both_orders(tmp_path, order):
+    first = {"capmim_array_s": [("ta", "tb", 0.2e-15)], "capmim_array_m": [("ba", "tc", 0.5e-15)]}
+    second = {"capmim_array_s": [("ta", "tb", 0.5e-15)], "capmim_array_m": [("ba", "tc", 0.2e-15)]}
+    one = printed(run(tmp_path, cases.netlist(first, order=order)))
+    other = printed(run(tmp_path, cases.netlist(second, order=order)))
+    assert one[0] < one[1] and other[0] > other[1]
+    assert max(one) == pytest.approx(one[1]) and max(other) == pytest.approx(other[0])
+
+
+def test_coupling_matrix_is_printed_for_every_array(tmp_path):
+    extra = {"capmim_array_s": [("ta", "tb", 0.25e-15), ("tb", "ta", 0.05e-15)]}
+    result = run(tmp_path, cases.netlist(extra))
+    assert result.returncode == 0, result.stderr
+    for name in cases.ARRAYS:
+        assert f"* {name} wiring capacitance between ports, fF" in result.stdout
+    block = result.stdout.split("* capmim_array_s wiring")[1].split("* capmim_array_s ta/ba")[0]
+    rows = {line.split()[1]: line.split()[2:] for line in block.splitlines()[2:]}
+    assert rows["ta"][2] == "0.3000" and rows["tb"][0] == "0.3000"
+    assert rows["ta"][0] == "-" and rows["vss"][0] == "2.5000"
+    assert "coupling to other capacitors 0.3000 fF" in result.stdout
 
 
 # ----------------------------------------------------------------------
@@ -144,6 +193,11 @@ def test_garbled_netlist_fails(tmp_path, text):
 def test_missing_array_fails(tmp_path):
     text = cases.netlist(order=["capmim_array_s", "capmim_array_l"])
     assert "capmim_array_m" in failed(run(tmp_path, text))
+
+
+def test_coupling_to_a_net_that_is_no_port_fails(tmp_path):
+    text = cases.netlist().replace("Cv0 ta vss 2.5e-15", "Cv0 ta floating 2.5e-15")
+    assert "floating, which is no port" in failed(run(tmp_path, text))
 
 
 def test_capacitor_without_devices_fails(tmp_path):

@@ -6,6 +6,8 @@ from collections import Counter
 
 import pytest
 
+from brasc.layout import sky130
+from brasc.layout.shapes import CellError
 from brasc.primitives import capmim
 
 SIZES = "sml"
@@ -38,10 +40,10 @@ def test_every_centroid_at_the_array_centre(size):
 
 def test_each_half_of_the_bank_shares_one_centroid():
     size = capmim.SIZES["l"]
-    assert capmim.centroid(size, "S") == capmim.centroid(size, "I") == (-0.5, 0)
-    assert capmim.centroid(size, "s") == capmim.centroid(size, "i") == (0.5, 0)
-    mirrored = tuple(row[::-1].swapcase() for row in size.pattern)
-    assert mirrored == size.pattern
+    assert capmim.centroid(size, "S") == capmim.centroid(size, "I") == (0, 0.5)
+    assert capmim.centroid(size, "s") == capmim.centroid(size, "i") == (0, -0.5)
+    turned = tuple(row[::-1].swapcase() for row in reversed(size.pattern))
+    assert turned == size.pattern
 
 
 @pytest.mark.parametrize("size", SIZES)
@@ -63,6 +65,15 @@ def test_top_plate_first_in_each_device(size):
         assert nets == {(capacitor.top, capacitor.bottom)}
 
 
+def _overlaps(rect, box):
+    return rect.x0 < box[2] and box[0] < rect.x1 and rect.y0 < box[3] and box[1] < rect.y1
+
+
+def _plate(capm):
+    return (capm.x0 - capmim.PLATE_SIDE, capm.y0 - capmim.PLATE_END,
+            capm.x1 + capmim.PLATE_SIDE, capm.y1 + capmim.PLATE_END)
+
+
 @pytest.mark.parametrize("size", SIZES)
 def test_every_unit_is_the_same_tile(size):
     cell = _cell(size)
@@ -71,17 +82,62 @@ def test_every_unit_is_the_same_tile(size):
     assert {(rect.width, rect.height) for rect in plates} == {(capmim.UNIT_W, capmim.UNIT_L)}
     assert all((device.w, device.l) == (capmim.UNIT_W, capmim.UNIT_L) for device in cell.devices)
 
-    # the same via3 count on every plate, and every plate crossed by every met4 track of its column
     via3 = [rect for rect in cell.rects if rect.layer == "via3"]
-    tracks = [rect for rect in cell.rects if rect.layer == "met4"]
-    tops, _ = capmim._tracks(capmim.SIZES[size])
-    counts, crossings = set(), set()
+    via2 = [rect for rect in cell.rects if rect.layer == "via2"]
+    counts = {(sum(_inside(cut, plate.box) for cut in via3),
+               sum(_inside(cut, _plate(plate)) for cut in via2)) for plate in plates}
+    assert len(counts) == 1
+    assert counts.pop()[0] > 0
+
+
+@pytest.mark.parametrize("size", SIZES)
+def test_no_track_crosses_a_plate_but_its_own_stub(size):
+    # each plate is crossed by one met4 and one met2 shape, its own two stubs,
+    # and every working unit's stubs have one length
+    cell = _cell(size)
+    lengths = set()
+    for capm, device in zip((r for r in cell.rects if r.layer == "capm"), cell.devices):
+        box = _plate(capm)
+        met4 = [rect for rect in cell.rects if rect.layer == "met4" and _overlaps(rect, box)]
+        met2 = [rect for rect in cell.rects if rect.layer == "met2" and _overlaps(rect, box)]
+        assert len(met4) == 1 and len(met2) == 1, capm
+        if not device.dummy:
+            lengths.add((met4[0].height, met2[0].height))
+    assert len(lengths) == 1
+
+
+@pytest.mark.parametrize("size", SIZES)
+def test_no_bottom_plate_faces_another(size):
+    # every plate keeps capm.2b_a from all other met3, so the mesh lies between plates
+    cell = _cell(size)
+    plates = [_plate(rect) for rect in cell.rects if rect.layer == "capm"]
+    plate_rects = [rect for rect in cell.rects if rect.layer == "met3" and rect.box in plates]
+    assert len(plate_rects) == len(plates)
+    other = [rect for rect in cell.rects if rect.layer == "met3" and rect.box not in plates]
+    space = sky130.rule("capm.2b_a")
     for plate in plates:
-        counts.add(sum(_inside(cut, plate.box) for cut in via3))
-        crossings.add(sum(track.x1 > plate.x0 and track.x0 < plate.x1
-                          and track.y0 < plate.y0 and track.y1 > plate.y1 for track in tracks))
-    assert len(counts) == 1 and counts.pop() > 0
-    assert crossings == {len(tops)}
+        grown = (plate[0] - space, plate[1] - space, plate[2] + space, plate[3] + space)
+        assert not any(_overlaps(rect, grown) for rect in other), plate
+
+
+def test_a_row_of_three_capacitors_is_refused():
+    size = capmim.ArraySize("x", ("AB.", "CBA"), capmim.SIZES["m"].capacitors, "1:4:1")
+    with pytest.raises(CellError, match="row 2 holds 3 capacitors"):
+        capmim.routing(size)
+
+
+@pytest.mark.parametrize("size", SIZES)
+def test_each_gap_slot_carries_one_net_and_no_gap_one_net_twice(size):
+    description = capmim.SIZES[size]
+    directions, slots = capmim.routing(description)
+    rows = capmim.grid(description)
+    for (row, letter), direction in directions.items():
+        assert letter in rows[row]
+        key = (row - 1, "slot_low") if direction == "up" else (row, "slot_high")
+        assert slots[key] == letter
+    for gap in range(len(rows) - 1):
+        low, high = slots.get((gap, "slot_low")), slots.get((gap, "slot_high"))
+        assert low is None or low != high
 
 
 @pytest.mark.parametrize("size", SIZES)
