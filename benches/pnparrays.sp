@@ -6,22 +6,25 @@
 * signoff sets .temp; a behavioural source carries it into the control block
 Btemp temp 0 V = temper
 
-* ---- 1x and 8x at equal emitter currents, 0.15 uA per um2 of 1x emitter ----
-* The currents come from the supply, as a bandgap core's PMOS mirror feeds them.
+* ---- 1x and 8x at equal currents ----
+* Each source is the array's i1x_ua, 0.15 uA per um2 of 1x emitter on
+* W3p40L3p40 units of 11.56 um2.  The 1x device of pnp_array_l is two units,
+* so its design current is two unit currents.  The currents come from the
+* supply, as a bandgap core's PMOS mirror feeds them.
 Vdd   vdd   0    {vdd}
 
-* W0p68L0p68, 0.4624 um2 of emitter per unit
-I1s   vdd   e1s  69.36n
-I8s   vdd   e8s  69.36n
+* one 1x unit, 1.734 uA
+I1s   vdd   e1s  1.734u
+I8s   vdd   e8s  1.734u
 Xs    e1s   e8s  0    0    pnp_array_s
 
-* W3p40L3p40, 11.56 um2 of emitter per unit
 I1m   vdd   e1m  1.734u
 I8m   vdd   e8m  1.734u
 Xm    e1m   e8m  0    0    pnp_array_m
 
-I1l   vdd   e1l  1.734u
-I8l   vdd   e8l  1.734u
+* two 1x units, 3.468 uA
+I1l   vdd   e1l  3.468u
+I8l   vdd   e8l  3.468u
 Xl    e1l   e8l  0    0    pnp_array_l
 
 .control
