@@ -70,7 +70,7 @@ The cells drawn so far are listed below with their ports in SPICE order.
      - res_xhigh_po strings of 8 segments, 0.35, 0.69 and 1.41 um wide (section 7)
    * - ``pnp_array_{s,m,l}``
      - e1 e8 b vss
-     - pnp_05v5 1:8 arrays, 3 x 3 of W0p68L0p68, 3 x 3 and 5 x 5 of W3p40L3p40 (section 8)
+     - pnp_05v5_W3p40L3p40 1:8 arrays, 3 x 3, 5 x 5 and 8 x 5 with two 1x units (section 8)
 
 3. Cascoded Mirrors
 ===================
@@ -842,46 +842,58 @@ which at a fixed width means a longer, higher-valued segment.
 
 The cells ``pnp_array_s``, ``pnp_array_m`` and ``pnp_array_l`` are the
 base-emitter voltage pair of a bandgap core. Each unit is the kit's vertical
-pnp_05v5: a square p+ emitter in an n-well base, with the p-substrate as the
-collector. The centre unit is the 1x device and the eight units around it,
-wired in parallel, form the 8x device. Run at equal emitter currents, the two
-devices differ in base-emitter voltage by (kT/q) ln 8, 53.78 mV at 27 C.
+pnp_05v5_W3p40L3p40: a 3.40 um square p+ emitter in an n-well base, with the
+p-substrate as the collector. The 1x device is one unit in the small and
+medium arrays and two units in the large array, and the 8x device is eight
+times as many units wired in parallel. Run at equal currents, the two devices
+differ in base-emitter voltage by (kT/q) ln 8, 53.78 mV at 27 C.
 
-Only the kit's two emitter sizes are used, because only those have models.
-Magic extracts a pnp by its emitter area (0.45 to 0.47 um2 for W0p68L0p68,
-11.55 to 11.57 um2 for W3p40L3p40), so every emitter is drawn as an exact
-square of the kit size, and the SPICE view carries one kit device line per
-drawn unit, dummies included.
+All three sizes use the one large unit. The kit's W0p68L0p68 model sets a
+1:8 error floor of 4.05 %, past the 3 % row ``pnp_dvbe_error`` (section 8.9).
+Magic extracts a pnp by its emitter area (11.55 to 11.57 um2 for
+W3p40L3p40), so every emitter is drawn as an exact 3.40 um square, and the
+SPICE view carries one kit device line per drawn unit, dummies included.
 
-The cells and their ports in SPICE order are listed below.
+The cells, their ports in SPICE order and their units, columns by rows, are
+listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 14 14 38
+   :widths: 18 16 14 12 12 14 14
 
    * - Cell
      - Ports
      - Units
+     - 1x units
+     - 8x units
      - Dummies
-     - Kit device
+     - Design current
    * - ``pnp_array_s``
      - e1 e8 b vss
      - 3 x 3
+     - 1
+     - 8
      - none
-     - pnp_05v5_W0p68L0p68
+     - 1.734 uA
    * - ``pnp_array_m``
      - e1 e8 b vss
-     - 3 x 3
-     - none
-     - pnp_05v5_W3p40L3p40
+     - 5 x 5
+     - 1
+     - 8
+     - 16
+     - 1.734 uA
    * - ``pnp_array_l``
      - e1 e8 b vss
-     - 5 x 5
-     - outer 16
-     - pnp_05v5_W3p40L3p40
+     - 8 x 5
+     - 2
+     - 16
+     - 22
+     - 3.468 uA
 
 ``e1`` is the 1x emitter, ``e8`` the 8x emitter, ``b`` the common base and
-``vss`` the collector, which is the substrate.
+``vss`` the collector, which is the substrate. The design current is the
+current of each device, 0.15 uA per um2 of 1x emitter, and each cell carries
+it as its parameter ``i1x_ua``.
 
 8.2 Unit Geometry
 -----------------
@@ -890,55 +902,66 @@ Each unit is drawn from the rule table. The emitter is a p+ diffusion square
 with licon, li1, mcon and met1 over it. A closed n+ ring, 0.29 um wide, sits
 difftap.3 (0.27 um) from the emitter and is the base contact. The n-well
 encloses the ring by difftap.10 (0.18 um), and the pnp marker (82/44) covers
-exactly that well, which is what Magic reads as the device's base. Neighbouring
-wells keep nwell.2a (1.27 um). The emitter met1 of the large unit is wider than
-3 um, so it stands 10 nm back from the diffusion edge to keep m1.3ab (0.28 um)
-from the ring. The unit dimensions are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - Unit
-     - Emitter
-     - Well side
-     - Pitch
-   * - W0p68L0p68
-     - 0.68 x 0.68 um
-     - 2.16 um
-     - 3.43 um
-   * - W3p40L3p40
-     - 3.40 x 3.40 um
-     - 4.88 um
-     - 6.15 um
+exactly that well, which is what Magic reads as the device's base.
+Neighbouring wells keep nwell.2a (1.27 um). The emitter met1 is wider than
+3 um, so it stands 10 nm back from the diffusion edge to keep m1.3ab
+(0.28 um) from the ring. The unit is 4.88 um across its well and is placed on
+a pitch of 6.15 um.
 
 8.3 Array Pattern
 -----------------
 
-The 8x units surround the 1x unit, so the centroid of the 8x device falls on
-the 1x emitter and a linear gradient across the array cancels to first order.
-The large array adds a ring of sixteen dummies, so each active unit sees the
-same neighbours on all sides. The patterns, seen from above, are drawn below
-(1 the 1x unit, 8 an 8x unit, D a dummy).
+The 8x units surround the 1x units, so the centroids of both devices fall on
+the array centre and a linear gradient across the array cancels to first
+order. The small array is the 3 x 3 core alone. The medium array adds a ring
+of sixteen dummies round that core, so each active unit sees the same
+neighbours on all sides. The large array has a core of three rows by six
+columns, with the two 1x units at the two middle places of the middle row,
+inside a ring of 22 dummies, eight columns by five rows in all. The patterns, seen from above, are drawn below
+(1 a 1x unit, 8 an 8x unit, D a dummy).
 
 ::
 
-    pnp_array_s, pnp_array_m          pnp_array_l
+    pnp_array_s     pnp_array_m         pnp_array_l
 
-                                       D  D  D  D  D
-         8  8  8                       D  8  8  8  D
-         8  1  8                       D  8  1  8  D
-         8  8  8                       D  8  8  8  D
-                                       D  D  D  D  D
+                     D D D D D         D D D D D D D D
+       8 8 8         D 8 8 8 D         D 8 8 8 8 8 8 D
+       8 1 8         D 8 1 8 D         D 8 8 1 1 8 8 D
+       8 8 8         D 8 8 8 D         D 8 8 8 8 8 8 D
+                     D D D D D         D D D D D D D D
 
-The 1x emitter climbs through via1 and via2 to a met3 lead that runs down
-to the bottom edge of the cell. The eight 8x emitters join on a met2 loop
-through their centres. The base rings are joined by met1 straps between
-neighbours, and ``b`` is labelled on one strap. A dummy's emitter is tied to
-its own base ring by a met1 plate, so a dummy sits at zero base-emitter
-voltage.
+A dummy's emitter is tied to its own base ring by a met1 plate, so a dummy
+sits at zero base-emitter voltage.
 
-8.4 Wells and Rings
+8.4 Routing
+-----------
+
+Every active emitter climbs through via1 to a met2 pad over the emitter, and
+both emitter nets stay on met2. The base and collector are met1, so an
+emitter wire crosses only base rings, base straps and the collector ring. No
+emitter wire passes over an emitter of the other device or of a dummy, and
+the e1 and e8 wires cross nowhere. The bars and links that join emitters
+along a row lie over the base straps between those units, which couples the
+emitters to ``b`` in capacitance only.
+
+The 1x emitters join on a met2 bar along their row to a gap between wells.
+In the large array that gap lies between the two 1x units, so the 1x wiring
+is mirror-symmetric about the array's vertical centre line and both units
+see the same wire. In the small and medium arrays it is the gap on the right
+of the 1x unit. The ``e1`` lead, 0.6 um wide, runs down that gap and across
+the collector ring to the bottom edge of the cell.
+
+The 8x emitters join on 0.5 um met2 links through their centres, along each
+row and up the two outer 8x columns. Below the 1x row the link across the
+lead's gap is left out, so the ``e1`` lead crosses no 8x metal, and each
+half of that row still reaches an outer column. The ``e8`` lead runs up the
+same gap from the top 8x row to the top edge of the cell.
+
+The base rings are joined by met1 straps between neighbours, and ``b`` is
+labelled on the strap at the bottom left. ``e1`` and ``e8`` are labelled on
+their leads and ``vss`` on the bottom side of the collector ring.
+
+8.5 Wells and Rings
 -------------------
 
 Every unit has its own n-well and its own closed n+ base ring, and the base
@@ -954,7 +977,7 @@ would no longer be the ones the kit characterised.
 A closed p+ ring on ``vss`` surrounds the array at difftap.11 plus 20 nm from
 the outermost wells. It is the collector contact of every unit and the
 cell's guard ring. All rings carry licon, li1, mcon and met1 on every side,
-and ``python3 -m brasc.rings`` passes all three cells.
+and ``python3 -m brasc.rings build/gds/*.gds`` passes all three cells.
 
 The cell sizes are the figure ``CELL.area_um2`` of
 ``signoff run signoff/primitives.toml`` on the cells committed with this
@@ -968,44 +991,47 @@ datasheet, listed below.
      - Size (um)
      - Area (um2)
    * - ``pnp_array_s``
-     - 10.15 x 10.15
-     - 103.02
-   * - ``pnp_array_m``
      - 18.31 x 18.31
      - 335.26
-   * - ``pnp_array_l``
+   * - ``pnp_array_m``
      - 30.61 x 30.61
      - 936.97
+   * - ``pnp_array_l``
+     - 49.06 x 30.61
+     - 1501.7
 
-8.5 Bench
+8.6 Bench
 ---------
 
-The ``pnparrays`` bench (``benches/pnparrays.sp``) drives both emitters of
-each array with the same current from the supply, with base and collector on
-ground, so each unit is a diode-connected pnp. Equal currents into the 1x and
-the 8x device put each 8x unit at an eighth of the 1x unit's current, and the
-current densities differ by 8. The bench prints, once per array,
-``dvbe_error_pct``, the size of the error of V(e1) - V(e8) against
-(kT/q) ln 8 at the run's temperature. signoff sets the temperature with
-``.temp``, and a behavioural source set to ``temper`` carries it into the
-control block. A swapped pair reads near 200 %.
+The ``pnparrays`` bench (``benches/pnparrays.sp``) feeds the 1x and the 8x
+device of each array with the same current from the supply, with base and
+collector on ground, so each unit is a diode-connected pnp. Each current is
+the array's design current, 0.15 uA per um2 of 1x emitter: 1.734 uA in the
+small and medium arrays, and 3.468 uA in the large array, whose 1x device is
+two units. Every 1x unit then carries 1.734 uA and every 8x unit an eighth of
+it, so the current densities differ by 8 in all three arrays.
 
-The 1x current is 0.15 uA per um2 of emitter area, 69.36 nA for
-W0p68L0p68 and 1.734 uA for W3p40L3p40. It lies in the kit models' ideal
-region. In ngspice runs of single kit devices over 20 nA to 5 uA, made by
-hand while choosing the bias, both models reach their least error near this
-density, and the chosen currents lie within 0.1 % of that least value at tt,
-ss and ff. Below it the recombination base current (ISE, NE 1.64) lowers the
-current gain of the 8x units more than that of the 1x unit. Above it the
-emitter resistance and high injection (IKF) add to the 1x unit's voltage.
+The bench prints, once per array, ``dvbe_error_pct``, the size of the error
+of V(e1) - V(e8) against (kT/q) ln 8 at the run's temperature. signoff sets
+the temperature with ``.temp``, and a behavioural source set to ``temper``
+carries it into the control block. A swapped pair reads near 200 %.
 
-8.6 Figures
+The density of 0.15 uA per um2 lies in the flat part of the W3p40L3p40
+pair's error. The study deck ``benches/studies/pnp_dvbe_floor.sp`` gives its
+least error over 0.02 to 10 uA per um2 at 0.1 uA per um2, 1.190 %, against
+1.214 % at the bench density (section 8.9). Below it the recombination base
+current (ISE, NE 1.64) lowers the current gain of the 8x units more than that
+of the 1x unit. Above it the emitter resistance and high injection (IKF) add
+to the 1x unit's voltage. Because the error is this flat, a wrong bench
+current would pass unseen, so the cross-check holds each source to the
+array's ``i1x_ua`` (section 8.8).
+
+8.7 Figures
 -----------
 
 The figures below are the values of ``signoff run signoff/primitives.toml``
 on the extracted netlists of the cells committed with this datasheet. The
-row ``pnp_dvbe_error``
-allows at most 3 %.
+row ``pnp_dvbe_error`` allows at most 3 %.
 
 .. list-table::
    :header-rows: 1
@@ -1016,30 +1042,35 @@ allows at most 3 %.
      - ss, 85 C
      - ff, -40 C
    * - ``pnp_array_s``
-     - 4.067 %
-     - 3.803 %
-     - 3.739 %
+     - 1.234 %
+     - 1.360 %
+     - 1.101 %
    * - ``pnp_array_m``
+     - 1.234 %
+     - 1.360 %
+     - 1.101 %
+   * - ``pnp_array_l``
      - 1.232 %
      - 1.358 %
-     - 1.099 %
-   * - ``pnp_array_l``
-     - 1.233 %
-     - 1.359 %
-     - 1.100 %
+     - 1.098 %
 
-The medium and large arrays meet the row at every corner. The small array
-misses it at every corner, and the row stays open in ``signoff/pending``
-(section 8). The extracted wiring adds 0.02 % or less against the schematic
-views (4.050 %, 1.214 % and 1.214 % at tt with ``--schematic``).
+All three arrays meet the row at every corner, with at least 1.64 % to
+spare. On the schematic views the three arrays read alike, 1.214 % at tt,
+1.344 % at ss and 1.074 % at ff
+(``signoff sim signoff/primitives.toml pnparrays --corner CORNER --schematic``),
+so the extracted wiring adds 0.014 % to 0.027 %.
 
-8.7 Cross-Check
+8.8 Cross-Check
 ---------------
 
-``tests/test_crosscheck_pnp.py`` runs the bench deck on the schematic views
+``tests/test_crosscheck_pnp.py`` reads every current source of the bench
+deck back, finds the array emitter it feeds, and holds its value to the
+array's ``i1x_ua`` within one part in a million. A source that feeds no
+array emitter, an emitter fed by no source or by two, or a value that is not
+a number fails the test. It then runs the bench deck on the schematic views
 at tt. A second deck, built from the cell descriptions with both emitters at
-the cell's own 1x current, prints the signed V(e1) - V(e8). The test holds the
-1x emitter higher, the difference within 5 % of the hand value
+the cell's own ``i1x_ua``, prints the signed V(e1) - V(e8). The test holds
+the 1x emitter higher, the difference within 5 % of the hand value
 (kT/q) ln 8 = 53.78 mV at 27 C, and the bench's figure within 0.01 % of the
 error worked out from the second deck. A copy of the bench with the small
 array's emitters swapped must read above 150 %. The run gives the values
@@ -1054,9 +1085,9 @@ below.
      - Hand value
      - Bench error
    * - ``pnp_array_s``
-     - 55.96 mV
+     - 54.44 mV
      - 53.78 mV
-     - 4.050 %
+     - 1.214 %
    * - ``pnp_array_m``
      - 54.44 mV
      - 53.78 mV
@@ -1066,24 +1097,90 @@ below.
      - 53.78 mV
      - 1.214 %
 
-8.8 Unmet
----------
+8.9 Choice of Unit
+------------------
 
-``pnp_array_s`` misses ``pnp_dvbe_error`` by 0.7 % to 1.1 %, and the small
-unit's kit model sets the floor. Its emission coefficient NF is 1.028, and
-since the difference scales with NF, that alone makes it 2.80 % large. Its
-reverse Early voltage VAR of 4.3 V adds about 0.75 % more, an estimate from
-the model card, and the current gain of the 8x units at an eighth of the
-current adds a few tenths of a per cent. No bias current brings the pair
-under 3 %. The study deck ``benches/studies/pnp_dvbe_floor.sp`` (kit devices,
-tt, 27 C) sweeps the common emitter current from 20 nA to 5 uA and gives its
-least error, 4.05 %, at 100 nA, rising to 4.21 % at 20 nA and 11.9 % at 5 uA.
-The W3p40L3p40 model has NF 1.0009, which is why the medium and large arrays
-meet the row with the same layout and bench.
+The small kit unit, W0p68L0p68, cannot meet ``pnp_dvbe_error`` in any
+layout, because its model sets the floor. The study deck
+``benches/studies/pnp_dvbe_terms.sp`` runs kit devices, one unit against
+eight, at 0.15 uA per um2 of 1x emitter (69.36 nA for W0p68L0p68 and
+1.734 uA for W3p40L3p40), tt and 27 C. It runs each pair as the kit gives
+it, then with the emission coefficient NF set to 1, then with NF 1 and no
+reverse Early voltage VAR, altering each instance's copy of the model with
+``altermod``. The command ``ngspice -b benches/studies/pnp_dvbe_terms.sp``
+gives the errors below.
 
-The row is kept in ``signoff/pending`` with this reason. The cell is not
-redrawn around it, because the emitter size is the kit's and the bench method
-is the row's.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Model
+     - Kit model
+     - NF 1
+     - NF 1, no VAR
+   * - W0p68L0p68 (NF 1.028, VAR 4.3 V)
+     - 4.050 %
+     - 1.069 %
+     - 0.367 %
+   * - W3p40L3p40 (NF 1.0009, VAR 4.3 V)
+     - 1.214 %
+     - 1.119 %
+     - 0.397 %
+
+The difference scales with NF, so NF 1.028 alone adds about 3 % to the small
+unit's error. VAR adds 0.7 % to either unit. About 0.4 % remains with both
+terms removed, which leaves the model's base current and series resistances
+to account for it. The large unit keeps VAR and that remainder, and its NF of
+1.0009 adds only 0.1 %.
+
+No current lifts the small unit off its floor. The command
+``ngspice -b benches/studies/pnp_dvbe_floor.sp`` sweeps the current density
+of both kit pairs, tt and 27 C, and gives the errors below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Density (uA per um2)
+     - W0p68L0p68
+     - W3p40L3p40
+   * - 0.02
+     - 4.418 %
+     - 1.334 %
+   * - 0.05
+     - 4.180 %
+     - 1.212 %
+   * - 0.1
+     - 4.077 %
+     - 1.190 %
+   * - 0.15
+     - 4.050 %
+     - 1.214 %
+   * - 0.2
+     - 4.048 %
+     - 1.255 %
+   * - 0.3
+     - 4.078 %
+     - 1.355 %
+   * - 0.5
+     - 4.186 %
+     - 1.584 %
+   * - 1
+     - 4.532 %
+     - 2.195 %
+   * - 2
+     - 5.291 %
+     - 3.422 %
+   * - 5
+     - 7.599 %
+     - 6.869 %
+   * - 10
+     - 11.29 %
+     - 11.87 %
+
+The small unit's least error is 4.05 % near 0.2 uA per um2, so an array of
+W0p68L0p68 units misses the row whatever its pattern. The large unit stays
+under 1.6 % from 0.02 to 0.5 uA per um2.
 
 9. Mirror and Pair Benches
 ==========================
@@ -1216,14 +1313,14 @@ datasheet.
      - 60.25 x 0.54
      - 32.53
    * - ``pnp_array_s``
-     - 10.15 x 10.15
-     - 103.02
-   * - ``pnp_array_m``
      - 18.31 x 18.31
      - 335.26
-   * - ``pnp_array_l``
+   * - ``pnp_array_m``
      - 30.61 x 30.61
      - 936.97
+   * - ``pnp_array_l``
+     - 49.06 x 30.61
+     - 1501.7
    * - ``capmim_array_s``
      - 39.07 x 31.55
      - 1232.66
