@@ -91,6 +91,11 @@ def units(size, kind):
     return [(i, j) for j in range(rows(size)) for i in range(columns(size)) if role(size, i, j) == kind]
 
 
+def pattern(size):
+    """Rows of the array from the top, spaced as in the datasheet."""
+    return tuple(" ".join(row) for row in size.pattern)
+
+
 def emitter_box(x, y):
     half = EMITTER // 2
     return (x - half, y - half, x + half, y + half)
@@ -250,7 +255,3 @@ def pnp_array(size_name):
         drawing.parameter(key, value)
     return drawing.cell()
 
-
-def pattern(size):
-    """Rows of the array from the top, spaced as in the datasheet."""
-    return tuple(" ".join(row) for row in size.pattern)
