@@ -182,6 +182,25 @@ def test_unringed_well_fails(tmp_path, ringed):
 
 
 # ----------------------------------------------------------------------
+# n-wells inside a closed p+ ring
+# ----------------------------------------------------------------------
+
+def _own_declaration(cell):
+    rings_ = [(ring.implant, ring.net) for ring in cell.rings]
+    supplies = {pin.net for pin in cell.pins if pin.use in rings.SUPPLY_USES}
+    return rings_, supplies
+
+
+@pytest.mark.xfail(strict=True, reason="the n-well rule is not in the check yet")
+def test_pmos_mirror_without_its_p_ring_fails(tmp_path):
+    cell = layouts.without_ring(build.make("mirror_pcas_m"), "p", "vss")
+    path = tmp_path / f"{cell.name}.gds"
+    gds.write(cell, path)
+    problems = rings.check(path, *_own_declaration(cell))
+    assert has(problems, "outside every closed p+ ring")
+
+
+# ----------------------------------------------------------------------
 # Unreadable input
 # ----------------------------------------------------------------------
 

@@ -122,6 +122,20 @@ def delete_side(cell, side):
     return dataclasses.replace(cell, rects=rects)
 
 
+def without_ring(cell, implant, net):
+    """The cell with one declared ring gone: its shapes, its declaration and any pin drawn on it."""
+    ring = next(ring for ring in cell.rings if (ring.implant, ring.net) == (implant, net))
+    bands = [grow(side, sky130.IMPLANT_ENCLOSURE) for side in guard.sides(ring.outer, ring.width).values()]
+
+    def on_ring(rect):
+        return any(x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1 for x0, y0, x1, y1 in bands)
+
+    rects = tuple(rect for rect in cell.rects if not on_ring(rect))
+    pins = tuple(pin for pin in cell.pins if not on_ring(pin.rect))
+    rings = tuple(other for other in cell.rings if other != ring)
+    return dataclasses.replace(cell, rects=rects, pins=pins, rings=rings)
+
+
 def pin_tab(drawing, outer, net, use):
     """A met1 tab out of the ring's lower-left corner, labelled as a port."""
     x0, y0 = outer[0], outer[1]
