@@ -37,20 +37,61 @@ def magic_values(tag, statements):
     return values
 
 
+KIT_DECKS     = ("magic", "klayout")
+KIT_RULES     = sorted(name for name, rule in sky130.RULES.items() if rule.deck in KIT_DECKS)
+PROJECT_RULES = sorted(name for name, rule in sky130.RULES.items() if rule.deck == "project")
+
+
+def deck_values(rule):
+    """Values the rule's kit deck gives under the rule's tag."""
+    if rule.deck == "magic":
+        return magic_values(rule.tag, _magic_statements())
+    if rule.deck == "klayout":
+        return _klayout_outputs().get(rule.tag, set())
+    raise ValueError(f"deck {rule.deck!r} is no kit deck")
+
+
 def test_kit_decks_are_present():
     assert MAGIC_TECH.is_file(), f"missing {MAGIC_TECH}"
     assert KLAYOUT_DECK.is_file(), f"missing {KLAYOUT_DECK}"
 
 
-@pytest.mark.parametrize("name", sorted(sky130.RULES))
+def test_every_rule_names_a_kit_deck_or_the_project():
+    unknown = {name: rule.deck for name, rule in sky130.RULES.items() if rule.deck not in KIT_DECKS + ("project",)}
+    assert unknown == {}
+
+
+@pytest.mark.parametrize("name", KIT_RULES)
 def test_rule_value_matches_its_deck(name):
     rule = sky130.RULES[name]
-    if rule.deck == "magic":
-        found = magic_values(rule.tag, _magic_statements())
-    else:
-        found = _klayout_outputs().get(rule.tag, set())
+    found = deck_values(rule)
     assert found, f"{name}: tag {rule.tag!r} not found in the {rule.deck} deck"
     assert rule.value in found, f"{name}: table has {rule.value}, {rule.deck} deck has {sorted(found)}"
+
+
+# A project rule is compared with nothing; it must only not shadow a kit rule.
+@pytest.mark.parametrize("name", PROJECT_RULES)
+def test_project_rule_is_in_no_kit_deck(name):
+    rule = sky130.RULES[name]
+    assert rule.value > 0 and rule.value % sky130.GRID == 0
+    for deck in KIT_DECKS:
+        assert not deck_values(sky130.Rule(rule.value, deck, rule.tag, rule.about)), \
+            f"{name}: tag {rule.tag!r} is a rule of the {deck} deck"
+
+
+def test_ring_contact_pitch_is_a_project_rule():
+    assert "ring.1" in PROJECT_RULES
+    assert sky130.rule("ring.1") == 1000
+
+
+def test_kit_rule_marked_as_project_would_be_found():
+    licon = sky130.RULES["licon.1"]
+    assert deck_values(sky130.Rule(licon.value, "magic", licon.tag, licon.about))
+
+
+def test_unknown_deck_fails():
+    with pytest.raises(ValueError, match="'nokit' is no kit deck"):
+        deck_values(sky130.Rule(1000, "nokit", "ring.1", "made-up deck"))
 
 
 def test_npc_enclosure_matches_magic_output_rule():

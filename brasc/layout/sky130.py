@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------
 """Layer numbers and the design rules the generators draw to.
 
-Each rule carries the deck it was read from and the tag it has there, so
+Each kit rule carries the deck it was read from and the tag it has there, so
 ``tests/test_rules.py`` can find it again in the kit's Magic tech file or
-KLayout deck and compare the value.  Lengths are nanometres, areas square
-nanometres.
+KLayout deck and compare the value.  A project rule carries the deck
+"project"; it is the project's own choice and no kit deck holds it.
+Lengths are nanometres, areas square nanometres.
 """
 
 from dataclasses import dataclass
@@ -225,3 +226,13 @@ RES_URPM_ENCLOSURE = 200
 RES_NPC_ENCLOSURE  = 95
 RES_PSDM_ENCLOSURE = 110
 RES_SLOT_SPACE     = 520
+
+
+# ----------------------------------------------------------------------
+# Project rules
+# ----------------------------------------------------------------------
+
+# Rules of the project's own ring check; no kit deck holds them.
+RULES.update({
+    "ring.1":     Rule(1000,  "project", "ring.1",      "ring contact pitch, centre to centre, licon and mcon"),
+})
