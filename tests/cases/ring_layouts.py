@@ -8,6 +8,7 @@ import gdstk
 
 from brasc.layout import gds, sky130
 from brasc.layout.draw import Drawing, box_union, grow, snap
+from brasc.layout.shapes import Rect
 from brasc.primitives import guard
 from brasc.primitives.guard import RING_WIDTH, draw_ring
 
@@ -64,7 +65,7 @@ def drop_cuts(drawing, outer, side, layer):
 
 
 def cut_side(drawing, outer, side, layers):
-    """Open one side of a ring with a single grid step, clear of its cuts."""
+    """Open one side of a ring with a single grid step, clear of its cuts; returns the gap."""
     box = sides(outer)[side]
     along = 0 if side in ("bottom", "top") else 1
     start, stop = outer[along] + RING_WIDTH, outer[along + 2] - RING_WIDTH
@@ -92,6 +93,9 @@ def cut_side(drawing, outer, side, layers):
         else:
             drawing.add(layer, whole[0], whole[1], whole[2], spot)
             drawing.add(layer, whole[0], spot + GRID, whole[2], whole[3])
+    if along == 0:
+        return (spot, whole[1], spot + GRID, whole[3])
+    return (whole[0], spot, whole[2], spot + GRID)
 
 
 def add_stub(drawing, outer):
@@ -113,13 +117,36 @@ def open_corner(drawing, outer):
     drawing.add("tap", x0, y0 + width, x0 + width, y1)
 
 
-def delete_side(cell, side):
-    """The cell with one side of its p+ ring deleted, as in the fault, or of its n+ ring."""
-    ring = min(cell.rings, key=lambda ring: ring.implant != "p")
+def outermost(cell):
+    """The cell's outermost p+ ring, as in the fault, or its outermost n+ ring."""
+    def area(ring):
+        return (ring.outer[2] - ring.outer[0]) * (ring.outer[3] - ring.outer[1])
+    return max(cell.rings, key=lambda ring: (ring.implant == "p", area(ring)))
+
+
+def delete_side(cell, side, ring=None):
+    """The cell with one side of a declared ring deleted, by default its outermost."""
+    ring = ring or outermost(cell)
     x0, y0, x1, y1 = guard.sides(ring.outer, ring.width)[side]
     rects = tuple(rect for rect in cell.rects
                   if not (x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1))
     return dataclasses.replace(cell, rects=rects)
+
+
+def with_shape(cell, layer, box, implant=None):
+    """The cell with one more shape, and its implant when it is diffusion or tap."""
+    rects = [Rect(layer, *box)]
+    if implant:
+        rects.append(Rect(implant, *grow(box, sky130.IMPLANT_ENCLOSURE)))
+    return dataclasses.replace(cell, rects=cell.rects + tuple(rects))
+
+
+def in_well_band(cell):
+    """A 0.1 um square in the n-well between the n+ ring and the core of a collector ring."""
+    ring = next(ring for ring in cell.rings if ring.implant == "n")
+    x0, y0, _, y1 = grow(ring.outer, -ring.width)
+    y = snap((y0 + y1) // 2)
+    return (x0 + 85, y, x0 + 185, y + 100)
 
 
 def without_ring(cell, implant, net):
@@ -231,14 +258,110 @@ def two_wells(ringed, name="two_wells"):
     return drawing
 
 
+def nested(name="nested"):
+    """An n-channel strip in a p+ ring on vss, inside a second p+ ring on vss.
+
+    Both rings are declared; a met1 bridge across their bottom sides puts the
+    inner ring on the outer ring's port.
+    """
+    drawing = Drawing(name)
+    inner = grow(fet(drawing, 0, 0, "nsdm"), MARGIN)
+    draw_ring(drawing, "p", "vss", inner)
+    inner_ring = grow(inner, RING_WIDTH)
+    outer = grow(inner_ring, MARGIN)
+    draw_ring(drawing, "p", "vss", outer)
+    outer_ring = grow(outer, RING_WIDTH)
+    middle = snap((outer[0] + outer[2]) // 2)
+    drawing.add("met1", middle, outer_ring[1], middle + RING_WIDTH, inner_ring[1] + RING_WIDTH)
+    pin_tab(drawing, outer_ring, "vss", "ground")
+    return drawing
+
+
+def solid_tap(name="solid_tap"):
+    """A p+ tap plate with no hole, labelled vss on its met1."""
+    drawing = Drawing(name)
+    plate = (0, 0, 3000, 3000)
+    drawing.add_box("tap", plate)
+    drawing.add_box("psdm", grow(plate, sky130.IMPLANT_ENCLOSURE))
+    drawing.add_box("li1", plate)
+    drawing.pin("vss", drawing.add_box("met1", plate), use="ground")
+    return drawing
+
+
+def collector(device, name="collector"):
+    """An n+ ring on vdd in its n-well, round a p-channel strip or an empty core, with no p+ ring."""
+    drawing = Drawing(name)
+    core = fet(drawing, 0, 0, "psdm") if device else (0, 0, 1200, 420)
+    inner = grow(core, MARGIN)
+    metal = draw_ring(drawing, "n", "vdd", inner)
+    drawing.pin("vdd", metal["top"], use="power")
+    drawing.add_box("nwell", grow(inner, RING_WIDTH + sky130.rule("difftap.10")))
+    return drawing
+
+
+def _along_side(start, stop, step):
+    """Positions from start to stop, both included, no more than ``step`` apart, on the grid."""
+    count = -(-(stop - start) // step)
+    return [start + snap(index * (stop - start) // count) for index in range(count)] + [stop]
+
+
+def pitch_ring(layer, side, gaps, step=500, corner=True, name="pitch_ring"):
+    """A bare p+ ring whose ``layer`` cuts are redrawn on its centre line.
+
+    A cut sits at each corner, the cuts of ``side`` lie ``gaps`` apart centre
+    to centre, and every other side has cuts at most ``step`` apart.  With
+    ``corner`` False the lower-left corner cut is left out.
+    """
+    size = sky130.rule("licon.1") if layer == "licon" else sky130.rule("ct.1")
+    span = sum(gaps)
+    length = {"bottom": span, "top": span, "left": 3000, "right": 3000}[side]
+    height = {"bottom": 3000, "top": 3000, "left": span, "right": span}[side]
+    drawing = Drawing(name)
+    inner = (0, 0, length - RING_WIDTH, height - RING_WIDTH)
+    draw_ring(drawing, "p", "vss", inner)
+    outer = grow(inner, RING_WIDTH)
+    pin_tab(drawing, outer, "vss", "ground")
+    drawing.rects = [rect for rect in drawing.rects if rect.layer != layer]
+
+    # centre line corners, then the cuts side by side
+    half = RING_WIDTH // 2
+    x0, y0, x1, y1 = outer[0] + half, outer[1] + half, outer[2] - half, outer[3] - half
+    chosen = [0]
+    for gap in gaps:
+        chosen.append(chosen[-1] + gap)
+    lines = {
+        "bottom": (x0, x1, y0, True),
+        "top":    (x0, x1, y1, True),
+        "left":   (y0, y1, x0, False),
+        "right":  (y0, y1, x1, False),
+    }
+    centres = set()
+    for edge, (start, stop, fixed, horizontal) in lines.items():
+        places = [start + offset for offset in chosen] if edge == side else _along_side(start, stop, step)
+        centres.update((place, fixed) if horizontal else (fixed, place) for place in places)
+    if not corner:
+        centres.discard((x0, y0))
+
+    half = size // 2
+    for x, y in sorted(centres):
+        drawing.add(layer, x - half, y - half, x + half, y + half)
+    return drawing
+
+
 # ----------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------
 
 def write(drawing, folder):
-    path = folder / f"{drawing.name}.gds"
-    gds.write(drawing.cell(), path)
-    return path
+    return written(drawing, folder)[1]
+
+
+def written(drawing, folder):
+    """The finished cell and the GDS it was written to."""
+    cell = drawing.cell()
+    path = folder / f"{cell.name}.gds"
+    gds.write(cell, path)
+    return cell, path
 
 
 def empty(folder):
