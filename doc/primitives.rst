@@ -204,21 +204,164 @@ area misses the stretch row pair_offset_sigma (section 10).
 5. Guard Rings and Substrate Rows
 =================================
 
+5.1 Design
+----------
+
 Every ring is a closed tap annulus 0.29 um wide with licon, li1, mcon and met1
-on all four sides. The n-well ring of ``guardring_m`` sits in an annular
-n-well 0.84 um wide (nwell.1), so its core stays p-substrate and the ring
-collects electrons before they reach the core. ``guardring_l`` puts a p+ ring
-on ``vss`` round the core and the n-well ring on ``vdd`` outside it.
+on all four sides, drawn by one generator, ``brasc/primitives/guard.py``.
+Along each side the licon cuts stand 0.34 um apart and the mcon cuts 0.36 um
+apart, centre to centre. Each cell records every ring it draws, with its
+implant, its net and the outer box of its tap, and the ring check of 5.2
+holds the GDS to that record.
+
+The n-well ring of ``guardring_m`` sits in an annular n-well 0.84 um wide
+(nwell.1), so its core stays p-substrate and the ring collects electrons
+before they reach the core. ``guardring_l`` puts a p+ ring on ``vss`` round
+the core and the n-well ring on ``vdd`` outside it.
 
 A substrate row is a straight p+ tap 0.29 um wide, contacted along its
 length, labelled ``vss`` on its met1.
 
-These six cells hold no device. signoff's ``lvs`` refuses a schematic with no
-device, so their LVS items stay open in ``signoff/pending`` as ``tool:`` rows.
-Two own checks stand in. The ring rule check, ``brasc.rings``, traces every
-ring to its labelled port, and ``tests/test_cells.py`` holds every tap shape
-of these cells on the net of its one port and each tap row contacted along
-its length.
+5.2 Ring Rule Check
+-------------------
+
+Extraction is R and C only, so an open or missing ring never shows in
+simulation. ``python3 -m brasc.rings FILE.gds ...`` is the project's own rule
+check of the rings. It reads each GDS with ``klayout.db``, traces every tap
+annulus through its cuts to the labelled ports of the top cell, and compares
+what it finds with the cell's declared rings. It runs in ``make test`` and
+``make rings``, and it is the check of the fault ``guard_ring_segment_deleted``.
+A cell fails on any one of the rules below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - A cell fails when
+   * - Declared ring
+     - the tap of a declared ring does not run closed along its declared
+       outer box, or the ring found there is on another net, whatever else
+       encloses the devices
+   * - Undeclared ring
+     - a closed tap annulus matches no declared ring
+   * - Substrate devices
+     - diffusion or poly outside an n-well, a MIM plate or a pnp marker lies
+       outside every closed p+ ring
+   * - n-well
+     - an n-well that holds a device lies outside every closed p+ ring
+   * - Well diffusion
+     - diffusion in an n-well lies outside every closed n+ ring of that well
+   * - Gap
+     - a tap piece is neither a straight row nor a closed annulus
+   * - Side contacts
+     - a side of a ring carries no licon on its tap, or no mcon between its
+       li1 and met1
+   * - Contact pitch
+     - two neighbouring licon, or two neighbouring mcon, of a ring lie more
+       than 1 um apart, centre to centre
+   * - Strap
+     - the li1 or the met1 over a closed tap does not close round the ring
+   * - Net
+     - a ring is on no labelled net, or joins two labelled nets
+   * - Supply
+     - a p+ ring is not on a supply port, or no ring of a cell with devices
+       is on one
+   * - Shape
+     - a closed ring is not a rectangular annulus, so its sides cannot be
+       checked
+
+An n-well holds a device when it holds diffusion, poly, the pnp marker or any
+tap other than n+ tap. Its n+ tap, ring or row, is the well's own contact and
+no device. The collector wells of ``guardring_m`` and ``guardring_l`` hold
+only their own n+ ring, so they need no p+ ring round them, and any device
+placed in either well fails the cell.
+
+The contact pitch of 1 um is the project's rule ``ring.1``, kept in the rule
+table ``brasc/layout/sky130.py`` with the deck ``project``. No kit deck holds
+it, so ``tests/test_rules.py`` compares only the kit rules with the kit decks
+and holds ``ring.1`` to be absent from both. Neighbouring cuts are the next
+ones along the ring, corners included, so a missing corner cut counts. For
+each ring and cut layer the check names the widest gap and counts the others.
+The widest gap in any built ring is 0.61 um, between licon cuts across a
+corner of the ring of ``capmim_array_m``.
+
+The check prints one line per file, ``PASS NAME`` or ``FAIL NAME:`` with its
+problems joined by semicolons. Positions are in um. A declared ring is named
+by its implant, net and outer box, any other ring by the lower-left corner of
+its tap. With the left side of its p+ ring deleted, as the planted fault
+does, ``diffpair_cc_m`` fails with the line below (broken here).
+
+.. code-block:: text
+
+   FAIL diffpair_cc_m: p+ tap at (0.125, 0.125) um has a gap and encloses
+   nothing; declared p+ ring on vss at (0.125, 0.125) to (10.785, 6.325) um
+   is not closed in the layout: no p+ tap at (0.125, 0.415) to (0.415,
+   6.035) um; n-well at (0.565, 0.565) to (10.345, 5.885) um holds devices
+   and lies outside every closed p+ ring; no ring of this cell is on a
+   supply port
+
+The exit status is 0 when every cell passes, 1 when a cell fails a rule and
+2 when a file or an option cannot be read.
+
+5.3 Layouts Not Built by brasc
+------------------------------
+
+A cell built by brasc declares its rings in its description. For any other
+GDS the rings are declared on the command line, one ``--ring`` for each
+ring, as below.
+
+.. code-block:: text
+
+   python3 -m brasc.rings their.gds --ring p:VSS --ring n:VDD --supply VSS,VDD
+   python3 -m brasc.rings their.gds --ring p:VSS@0,0,40.5,22 --ring n:VDD
+
+``IMPLANT`` is ``p`` for p+ tap in the substrate or ``n`` for n+ tap in an
+n-well, and ``NET`` is the label of the ring's port. Without a position the
+ring may lie anywhere in the cell, and rings are matched by count. With
+``@X0,Y0,X1,Y1``, the outer box of the ring's tap in um, the ring is held to
+its position, and its tap must run closed along that box. Net names come from
+the top cell's text labels on li1, met1, met2 and met3 (67/5, 68/5, 69/5 and
+70/5). The same declarations hold for every file of the command and replace
+the declaration of a built cell.
+
+``--supply`` names the supply ports. Without it the nets of the declared
+rings are taken as supply ports, which leaves the supply rule nothing to
+hold, so a designer who wants p+ rings held to the supplies names them. A
+GDS whose top cell brasc did not build and which comes with no ``--ring``
+fails, with a line that gives the form of the declaration. Garbled
+``--ring`` or ``--supply`` text exits 2.
+
+5.4 Tests
+---------
+
+``tests/test_rings.py`` runs each rule on small layouts from
+``tests/cases/ring_layouts.py`` and on the built cells. Each failing case has
+its passing counterpart. The cases include the contact pitch at exactly 1 um
+(passes) and at 1.005 um (fails) on a horizontal and on a vertical side, for
+licon and for mcon, the widest of two gaps in both orders, and a missing
+corner cut. A ring drawn one 5 nm step off its declared position fails, as
+does the outer of two nested rings with one or two sides deleted while the
+inner ring still encloses the device. A cut one grid step wide across the
+li1 or the met1 of an intact ring fails on each of the four sides.
+``mirror_pcas_m`` with its p+ ring and that ring's declaration removed fails
+on its n-well. The collector wells of ``guardring_m`` and ``guardring_l``
+fail with diffusion, p+ tap or poly added in them and pass with n+ tap.
+Every built cell passes,
+every built cell with one side of its outer ring deleted fails by that ring's
+name, and so does every cell with more than one ring when a side of its
+smallest ring is deleted. A missing file, a file that is not GDS, a
+truncated GDS, two top cells and garbled options all fail.
+
+5.5 Cells Without Devices
+-------------------------
+
+The six guard-ring and substrate-row cells hold no device. signoff's ``lvs``
+refuses a schematic with no device, so their LVS items stay open in
+``signoff/pending`` as ``tool:`` rows. Two own checks stand in. The ring
+check traces every ring to its labelled port, and ``tests/test_cells.py``
+holds every tap shape of these cells on the net of its one port and each tap
+row contacted along its length.
 
 6. MIM Unit Arrays
 ==================
