@@ -140,7 +140,8 @@ def test_outer_ring_side_deleted_fails_although_the_inner_ring_holds(tmp_path, s
     outer = layouts.outermost(cell)
     gds.write(layouts.delete_side(cell, side), path)
     problems = rings.check(path, cell.rings, GROUND)
-    assert problems[-1] == f"{named(outer)} is not closed in the layout: no p+ tap at {span(inner_side(outer.outer, side))}"
+    gap = inner_side(outer.outer, side)
+    assert problems[-1] == f"{named(outer)} is not closed in the layout: no p+ tap at {span(gap)}"
     assert len(problems) == 2 and problems[0].endswith("has a gap and encloses nothing")
 
 

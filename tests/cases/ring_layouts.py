@@ -324,8 +324,7 @@ def pitch_ring(layer, side, gaps, step=500, corner=True, name="pitch_ring"):
     drawing.rects = [rect for rect in drawing.rects if rect.layer != layer]
 
     # centre line corners, then the cuts side by side
-    half = RING_WIDTH // 2
-    x0, y0, x1, y1 = outer[0] + half, outer[1] + half, outer[2] - half, outer[3] - half
+    x0, y0, x1, y1 = grow(outer, -(RING_WIDTH // 2))
     chosen = [0]
     for gap in gaps:
         chosen.append(chosen[-1] + gap)
