@@ -10,12 +10,14 @@ BRASC Design Review Findings
 1. Scope
 ========
 
-This table follows the findings of the plan's design review (the project's
-"Design Review of the Plan", findings DR1 to DR11) and the cases of the
-"Cases from a second review of the plan" (cases 1 to 4, here C1 to C4). Each row gives the failing case in
-short, its severity, the fix the project carries, the test or run that must show
-the fix, and whether that test exists in the repository today. A test that
-belongs to a later part of the work says so.
+This table follows the findings of the plan's design review, "Design Review
+of the Plan", findings DR1 to DR11 of its first round and DR12 to DR20 of its
+second round. Each row gives the failing case in short, its severity, the
+fix the project carries, the test or run that must show the fix, and whether
+that test exists in the repository today. A test that belongs to a part not
+built yet says so, and the finding stays open on ``signoff/pending`` under
+the row of that part, because the locked list takes no new rows other than
+``tool:`` rows.
 
 2. First review, DR1 to DR11
 ============================
@@ -44,7 +46,7 @@ The table below keeps them in the review's order.
        extracted ``ota`` at ss, -40 C, 1.62 V with tail Vsd - Vdsat of 50 mV or
        more, in the corner-crossings report.
      - No. The sizing code and ``ota`` come with the Release 2 work. The well
-       tie to the source is drawn now in ``diffpair_cc`` (see C4).
+       tie to the source is drawn now in ``diffpair_cc`` (see DR15).
    * - DR2
      - Reset across Cint parks the OTA inputs at VCMO and starves the tail in
        the first integrate phase.
@@ -54,7 +56,7 @@ The table below keeps them in the review's order.
      - Settle run from reset release with the 0.9 V step in the first integrate
        phase, at ss and at the ss -40 C crossing, virtual-ground common mode
        within 20 mV of VCMI at each phi2 fall.
-     - No. Belongs to ``integrator1``. C1 below shows the plan's reset still
+     - No. Belongs to ``integrator1``. DR12 below shows the plan's reset still
        lacks a DC path for the inputs.
    * - DR3
      - The CMFB reference ``vbref`` was connected to nothing, yet LVS matched.
@@ -105,7 +107,7 @@ The table below keeps them in the review's order.
      - G is measured inside the ``integrator1`` transient from phi2 holds.
      - At tt without mismatch, transient G within 10 % of the ``gain`` bench;
        one seed run twice gives the same G.
-     - No. Belongs to the ``mc`` bench. C3 below refines where G is taken.
+     - No. Belongs to the ``mc`` bench. DR14 below refines where G is taken.
    * - DR8
      - Single-pole sizing and its cross-check are off by about three times.
      - serious
@@ -142,67 +144,140 @@ The table below keeps them in the review's order.
        within 0.1 %.
      - No. Belongs to the transient benches.
 
-3. Second review, C1 to C4
-==========================
+3. Second review, DR12 to DR20
+==============================
 
-The second review read the plan and the specification without simulating.
-Each case below held for the plan as written. The table gives the project's
-reading of it, the rule that the part must keep when it is built, and its
-state. The locked pending list takes no new rows other than ``tool:`` rows, so
-an open case stays on the list under the existing row of the part it belongs
-to.
+The second round came when Release 2's reset, capacitor bank, mismatch bench,
+crossings and ring rule changed. It holds one blocker and eight serious
+findings, listed below in the review's order. Only DR15 and DR20 concern
+parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 34 30
+   :widths: 6 22 8 24 24 16
 
    * - No.
-     - Case
-     - Rule for the part
-     - State
-   * - C1
-     - In phase 1 Cs is away from the OTA, so the OTA inputs have no DC path.
-       A reset that shorts outputs and inputs removes only differential charge,
-       and from an uncharged Cint the inputs follow the outputs near 0.55 V,
-       which the PMOS pair cannot hold at 1.62 V. No bench toggles ``rst``.
-     - ``integrator1`` has reset switches from each OTA input to VCMI as well
-       as the differential shorts. Reset lasts a stated number of whole periods,
-       clocks run during it, and it is released at the start of phase 1. A
-       transient check resets from an uncharged Cint and from a 0.3 V
-       differential output and holds both common modes and a zero differential
-       output at release.
-     - Not built yet. Open under ``unbuilt:cell:integrator1``.
-   * - C2
-     - At the corner crossings only the shortest bench runs. For the
-       integrator that is ``caps``, which sums netlist capacitance and does not
-       depend on supply or temperature, so settling at ss, -40 C goes unchecked.
-     - At every listed crossing the corner-crossings report runs ``gain``,
-       ``settle`` and ``loop`` and holds each figure to its binding limit.
-     - Not built yet. Open under ``unbuilt:report:corner_crossings``.
-   * - C3
-     - The ``mc`` bench takes G as the slope between holds at -0.3, 0 and
-       +0.3 V, an average over each half of the range. With a local gain of
-       260 at zero falling to 170 (44.6 dB) at 0.3 V and inverse gain rising
-       with the square of the output, the slope from 0 to 0.3 V is 221
-       (46.9 dB), so a failing sample counts as met. The arithmetic was
-       repeated here and gives the same figures.
-     - The ``mc`` bench takes local slopes between holds at 0.27 V and 0.30 V
-       of each sign as well as about zero, and compares the least with 46 dB.
-     - Not built yet. Open under ``integrator:spec:mc_yield``.
-   * - C4
-     - The well ring of the PMOS pair must sit on the pair's source to avoid
-       body effect, yet the ring rule asked for a supply ring in every well.
-       An ngspice operating point of one side of the medium pair (pfet_01v8,
-       4 x 1 um / 0.5 um, 5 uA, gate at 0.2 V, ss, -40 C, 1.62 V) gives a
-       source-gate voltage of 1.155 V with the well on the source and 1.203 V
-       with the well on the supply, so a supply-tied well spends 48 mV of the
-       0.1 V window.
-     - ``diffpair_cc`` is PMOS, its n-well ring sits on the source net ``s``
-       and a separate p+ ring on ``vss`` surrounds the well. Each ring records
-       its net in the cell description, and the ring check compares the ring
-       with that declared net.
-     - Fixed. The cells are drawn this way, clean in LVS, and held by
-       ``tests/test_cells.py``. The ring check ``brasc.rings`` compares every
-       ring with the net its cell declares and passes the pairs, and
-       ``tests/test_rings.py`` holds a well ring labelled with another net
-       failing.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Test exists
+   * - DR12
+     - In phase 1 Cs is on its sampling side, so the OTA inputs have no DC
+       path. A reset that only shorts inputs and outputs removes differential
+       charge alone; from an uncharged Cint the inputs follow the outputs near
+       0.55 V and the PMOS pair's tail starves at 1.62 V. No bench toggled
+       ``rst``.
+     - blocker
+     - Reset switches from each OTA input to VCMI besides the differential
+       shorts; reset length and release phase defined in the plan's section
+       6.1; a ``reset`` bench.
+     - The ``reset`` bench from uncharged Cint and from a 0.3 V differential
+       output, at tt, ss and ff and at ss -40 C.
+     - No. Open under ``unbuilt:case:reset_release`` and
+       ``unbuilt:cell:integrator1``.
+   * - DR13
+     - The corner crossings ran only the shortest bench, ``caps``, whose g1
+       does not move with supply or temperature, so an integrator that
+       settles to 6 % at ss -40 C would pass.
+     - serious
+     - ``gain``, ``settle`` and ``loop`` at every crossing, each held to its
+       binding limit, from ``signoff/integrator_crossings.toml``.
+     - ``doc/corner_crossings.rst`` with the commands and figures.
+     - No. Open under ``unbuilt:report:corner_crossings``.
+   * - DR14
+     - The mismatch bench took G as the slope over half the output range. A
+       sample with local gain 260 at zero and 170 (44.6 dB) at 0.3 V has a
+       slope of 221 (46.9 dB), so ``mc`` would count a failing sample as met.
+     - serious
+     - G from neighbouring holds at 0.27 V and 0.30 V of each sign and about
+       zero; the least is compared with 46 dB.
+     - At tt without mismatch, each transient G within 10 % of the local
+       slope of ``gain`` at the same output.
+     - No. Open under ``integrator:spec:mc_yield``.
+   * - DR15
+     - A supply-tied n+ ring in the input pair's well would short the common
+       source to VDD, and a well on VDD costs 48 mV of source-gate voltage at
+       ss -40 C, 1.62 V.
+     - serious, fixed in Release 1
+     - ``diffpair_cc`` is PMOS with its well ring on ``s`` inside a p+ ring on
+       ``vss``; each ring records its net and position in the cell
+       description, and the ring check compares the layout with both.
+     - The ring check and LVS of ``diffpair_cc_{s,m,l}``.
+     - Yes. ``signoff run signoff/primitives.toml`` passes LVS of the three
+       pairs, ``python3 -m brasc.rings`` passes them in ``make test``, and
+       ``tests/test_rings.py`` fails a well ring labelled with another net.
+   * - DR16
+     - Committed start values are wrong for every mismatch sample. A sample's
+       loads need their own gate voltage, so the output common mode starts
+       about 8.8 mV sigma off and about 15 of 40 samples would fail a 5 mV
+       start check on a design that meets gain and settling.
+     - serious
+     - Each transient starts from its own CMFB balance, set by a bench source
+       during the operating point only; the start check compares with the
+       same run's settled common mode; the sizing report carries 3 sigma of
+       the CMFB offset in the swing.
+     - ``mc`` for the first five seeds at ss, common mode at the first
+       integrate edge and at the last phase 2 within 1 mV.
+     - No. Belongs to the ``mc`` bench, open under
+       ``integrator:spec:mc_yield``.
+   * - DR17
+     - The loop opposes the reset discharge, so Cint's differential voltage
+       decays with tau = Cint ((Rs/2)(1 + gm Rin) + Rin), 2.8 ns for 8.3 kohm
+       switches and 200 uS. One phase 1 leaves 57 mV of a 0.3 V start, about
+       28 LSB, and no row bounded it.
+     - serious
+     - The sizing code sizes the reset switches and the reset length together
+       at ss -40 C for at most 1 mV left; the ``reset`` figures get the
+       project's own limits (1 mV differential, 5 mV on each common mode).
+     - ``reset`` at ss -40 C from a 0.3 V start below 1 mV, and within 30 %
+       of the tau estimate.
+     - No. Open under ``unbuilt:case:reset_release`` and
+       ``unbuilt:code:gm_sizing``.
+   * - DR18
+     - The VCMI window has a second edge at the pair's drain. At ss -40 C,
+       1.62 V with 1.17 V of source-gate voltage the tail edge puts VCMI at
+       0.22 V at most and the pair edge at 0.22 V plus the cascode gate
+       voltage at least, so the window is closed.
+     - serious
+     - The sizing code checks both edges at every corner and crossing and
+       places VCMI between them; the cascodes sit in wells on their own
+       sources, at a lower current density, with gates near ``vss``; margins
+       of 0.1 V at the corners and 0.05 V at the crossings.
+     - Operating point of the extracted ``ota`` at ss -40 C, 1.62 V, inputs at
+       VCMI and VCMI - 0.16 V, printing the margins of tail and pair.
+     - No. Open under ``unbuilt:code:gm_sizing`` and ``unbuilt:cell:ota``.
+   * - DR19
+     - The ``caps`` bench summed each capacitor's own terminals only, so 2 fF
+       from one half's input plate to the other half's summing node, and its
+       mirror, make the real coefficient 0.187 while 0.200 is printed.
+     - serious
+     - ``caps`` counts every extracted capacitance among the nets that carry
+       the charge, prints the differential coefficient with the couplings,
+       and fails any coupling between the halves above 0.3 fF.
+     - A copy of the extracted ``capbank`` netlist in ``tests/cases/`` with
+       2 fF from one half's input plate to the other half's summing node must
+       fail.
+     - In part. The Release 1 MIM arrays now count every coupling between
+       two capacitors in ``cap_ratio_error``, ``tests/test_caparrays.py``
+       holds couplings between the halves of ``capmim_array_l``, and the
+       cross-check sees a coupling between summing nodes. The ``caps`` bench
+       and its case come with ``capbank``, open under
+       ``unbuilt:cell:capbank`` and ``integrator:spec:g1``.
+   * - DR20
+     - Every primitive inside the OTA has its own closed ring, so deleting one
+       side of the OTA's outer p+ ring left every device enclosed, no ring
+       open and a supply ring present, and the ring check passed.
+     - serious
+     - Each cell declares its rings with position, implant and net; the check
+       fails a declared ring that is not closed in the GDS, whatever else
+       encloses the devices.
+     - The fault patch on ``ota`` and on ``integrator1`` fails the ring check
+       and names the outer ring.
+     - In part. ``brasc.rings`` checks every declared ring at its position,
+       and ``tests/test_rings.py`` deletes a side of the outer ring of every
+       built cell, and a side of the smallest ring of every cell with more
+       than one, and requires the check to name that ring. The fault on
+       ``diffpair_cc_m`` in ``signoff/primitives.toml`` is caught by that
+       message. The fault on ``ota`` and ``integrator1`` comes with those
+       cells.

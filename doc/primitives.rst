@@ -164,7 +164,7 @@ centroids coincide. One dummy finger at each end has its gate, source and
 drain on ``s`` and is off.
 
 The pair's n-well is tied to its common source through the well's own n+ ring,
-so the pair has no body effect (case C4 of ``doc/design_review.rst``). A p+
+so the pair has no body effect (finding DR15 of the design review). A p+
 ring on ``vss`` surrounds the well. The sizes are listed below.
 
 .. list-table::
