@@ -6,6 +6,9 @@ AABBBBAA with one dummy at each end, so the centroids of A and B coincide.
 
 The n-well carries its own n+ ring on the common source, so the pair has
 no body effect; a p+ ring on vss surrounds the well.
+
+Every drain and gate rail lies between two rails of the common source,
+and a source shield stands between each two gate straps.
 """
 
 from dataclasses import dataclass
@@ -30,6 +33,15 @@ SIZES = {
 PATTERN = "AABBBBAA"
 PORTS = ("ga", "gb", "da", "db", "s", "vss")
 
+TOP_RAILS  = ("s", "da", "s", "db", "s")
+GATE_RAILS = ("s", "ga", "s", "gb", "s")
+
+# The outer A fingers neighbour the dummies, whose gates are on s, where the
+# B fingers neighbour each other, so the row alone gives ga about 0.1 fF more
+# to s than gb.  The gb rail runs on 200 nm further at each end to match it;
+# tests/test_pairs_bench.py holds the extracted difference.
+GB_RAIL_EXTENSION = 200
+
 
 def diffpair_cc(size_name):
     size = SIZES[size_name]
@@ -46,8 +58,8 @@ def diffpair_cc(size_name):
     plan = RowPlan(
         name=f"diffpair_cc_{size_name}", model="pfet_01v8", width=size.side_w // 4,
         fingers=tuple(fingers), regions=tuple(regions), body="s",
-        top_nets=("s", "da", "db"), gate_nets=("ga", "gb"),
-        ring_net="s", outer_net="vss")
+        top_nets=TOP_RAILS, gate_nets=GATE_RAILS,
+        ring_net="s", outer_net="vss", shields=True, extended=(("gb", GB_RAIL_EXTENSION),))
     drawing, rails, _, outer = build(plan)
 
     drawing.pin("ga", rails["ga"], "input")
