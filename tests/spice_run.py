@@ -20,10 +20,15 @@ class SpiceError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
 
 
-def header(corner, cells):
-    """Models, temperature, supply and the committed views of the named cells."""
+def header(corner, cells, seed=None):
+    """Models, temperature, supply and the committed views of the named cells.
+
+    A seed selects the corner's mismatch section and draws one sample, as signoff does.
+    """
     vdd, temp = CORNERS[corner]
-    lines = [f".lib {LIBRARY} {corner}", f".temp {temp}", f".param vdd={vdd}"]
+    section = corner if seed is None else f"{corner}_mm"
+    lines = [f".lib {LIBRARY} {section}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".option seed={seed}"] if seed is not None else []
     lines += [f".include {ROOT / 'views' / (cell + '.spice')}" for cell in cells]
     return "\n".join(lines) + "\n"
 
@@ -53,10 +58,18 @@ def values(output, name):
     return found
 
 
-def bench(path, corner, cells, folder):
-    """A bench deck as signoff runs it, on the schematic views instead of the extraction."""
+def bench(path, corner, cells, folder, seed=None, control=()):
+    """A bench deck as signoff runs it, on the schematic views instead of the extraction.
+
+    Lines in ``control`` run after the deck's own, before its .endc.
+    """
     lines = pathlib.Path(path).read_text().splitlines()
-    deck = lines[0] + "\n" + header(corner, cells) + "\n".join(lines[1:]) + "\n"
+    if control:
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+        if not ends:
+            raise SpiceError(f"{path} has no .endc to add control lines before")
+        lines[ends[-1]:ends[-1]] = list(control)
+    deck = lines[0] + "\n" + header(corner, cells, seed) + "\n".join(lines[1:]) + "\n"
     return run(deck, folder, pathlib.Path(path).stem)
 
 
