@@ -15,9 +15,22 @@ MIRRORS = ["mirror_ncas_s", "mirror_ncas_m", "mirror_ncas_l", "mirror_pcas_s", "
 
 # bias of each mirror in benches/mirrors.sp: reference current, ratio, kind
 BIAS = {
-    "mirror_ncas_m": (5e-6, 2, "n"),
-    "mirror_pcas_m": (1e-6, 2, "p"),
+    "mirror_ncas_s": (2.5e-6, 1, "n"),
+    "mirror_ncas_m": (5e-6,   2, "n"),
+    "mirror_ncas_l": (10e-6,  4, "n"),
+    "mirror_pcas_s": (0.5e-6, 1, "p"),
+    "mirror_pcas_m": (1e-6,   2, "p"),
+    "mirror_pcas_l": (2e-6,   4, "p"),
 }
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_bias_table_holds_each_cells_design_current(name):
+    iref, ratio, kind = BIAS[name]
+    cell = build.make(name)
+    assert iref == pytest.approx(1e-6 * cell.parameter("iref_ua"), rel=1e-9)
+    assert ratio == cell.parameter("ratio")
+    assert kind == name.split("_")[1][0]
 
 
 @pytest.fixture(scope="module")
