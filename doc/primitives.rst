@@ -201,6 +201,37 @@ of 0.5 um serves the integrator's settling: the pair is the OTA's input, and
 its gate capacitance loads the feedback network. The offset spread at this
 area misses the stretch row pair_offset_sigma (section 10).
 
+Every drain and gate rail runs in met2 between two rails of the common
+source. Above the row the rails are s, da, s, db, s from the strip outwards,
+and below it s, ga, s, gb, s, so each drain rail and each gate rail has the
+source on both sides at the rail pitch of 0.5 um. The source rails below the
+row carry no strap; they join the n-well ring, which is on ``s``, at both
+ends. A met1 source shield 0.14 um wide stands below every contact column
+between two gates and runs on into the bottom side of the ring, so each gate
+strap has the source on both sides at 0.195 um, whichever gates are its
+neighbours.
+
+Both top orders, s, da, s, db, s and s, da, db, s, were drawn and extracted
+with ``signoff extract`` while choosing, and trial layouts went through
+Magic's capacitance extraction alone. Each kept the two drains within
+0.02 fF of each other in all three sizes. The first was kept because it cuts
+the coupling between the drains from 0.99 fF to 0.16 fF, for 0.5 um more
+height.
+
+The row itself is not the same for both sides. The outer A fingers neighbour
+the dummies, whose gates are on ``s``, where the inner B fingers neighbour
+each other, and in those extractions this left ga 0.106 fF more to ``s`` than
+gb in every size, since the gate region is the same in all three. The gb rail
+therefore runs on 0.2 um further than the ga rail at each end, which adds
+0.105 fF to gb. The value is ``GB_RAIL_EXTENSION`` in
+``brasc/primitives/diffpair.py``, and ``tests/test_pairs_bench.py`` holds the
+extracted difference under 0.05 fF. Section 10 lists the side capacitances.
+
+The source rails and shields add to the gate's wiring, which is 6.0 to 6.5 fF
+a side after extraction. The device's own gate capacitance (cgg) is 5.0, 10.1
+and 20.0 fF a side for ``s``, ``m`` and ``l``, in an ngspice operating point of
+the schematic pairs at the bench's bias, tt, run while writing this section.
+
 5. Guard Rings and Substrate Rows
 =================================
 
@@ -1094,11 +1125,30 @@ the size of the output-to-reference error, ``ratio_error_pct``, and the
 output resistance from an AC run at 1 Hz, ``rout_min_mohm``, once per mirror.
 The rows judge the greatest error and the least resistance.
 
-The ``pairs`` bench (``benches/pairs.sp``) holds both drains of
-``diffpair_cc_m`` at 0.3 V, feeds the common source with 10 uA and sets the
-gates about 0.2 V. It sweeps the differential gate voltage and prints the
-value that nulls the difference of the drain currents, ``offset_mv``, once
-for each of the 30 mismatch samples that signoff draws.
+The ``pairs`` bench (``benches/pairs.sp``) holds the three pairs in one
+deck. Each pair's drains sit at 0.3 V, and a tail of 1.25 uA per um of side
+width, 5, 10 and 20 uA, feeds its common source from the supply, so the three
+run at one current density. One source holds the gates' common mode at 0.2 V
+and another sweeps gb against ga from -80 mV to 80 mV in 0.5 mV steps. For
+each pair the deck prints the differential voltage that nulls the difference
+of its drain currents, once in each of the 30 mismatch samples that signoff
+draws: ``offset_mv`` for ``diffpair_cc_m``, which the stretch row
+pair_offset_sigma reads, and ``offset_s_mv`` and ``offset_l_mv`` for the
+small and large pairs. A positive offset means that side A has the larger
+threshold magnitude.
+
+The bench's post script, ``python3 benches/pairs.py``, reads the extracted
+netlists in ``$SIGNOFF_NETLIST`` and prints, for each size, the total wiring
+capacitance on each side's drain and gate (``cap_da_m_ff``, ``cap_db_m_ff``,
+``cap_ga_m_ff``, ``cap_gb_m_ff``) and the two differences,
+``cap_drain_diff_m_ff`` (da less db) and ``cap_gate_diff_m_ff`` (ga less gb),
+all in fF. Every capacitor with one end on the net counts, and the pieces of
+an R+C extraction (``da__label2xt0``) count as their net, so the coupling
+between da and db counts on both drains. A netlist it cannot read in full, a
+missing pair or port, or a side with no wiring capacitance at all, as in a
+schematic view, makes it exit non-zero, and the run fails. No row reads
+these names. signoff accepts them as printed figures and judges none of them,
+as the run of section 10 shows.
 
 The guard-ring rule is the project's own check, ``python -m brasc.rings``,
 run by ``make test`` on every built cell. The planted fault
@@ -1120,21 +1170,106 @@ terminals between 0.2 mV and 0.55 mV above the ``vss`` pin, the drop in the
 source wiring and ring on the way to the pin. At a gm/ID near 10 that
 accounts for the extra error.
 
+The pair figures below come from ``signoff run signoff/primitives.toml``
+(signoff 1.6c) on the cells committed with this datasheet. The spread of
+``diffpair_cc_m`` is the row's figure. Those of the small and large pairs are
+the spread of ``offset_s_mv`` and ``offset_l_mv`` over the same 30 runs, as
+``signoff sim signoff/primitives.toml pairs`` prints them from the same
+seeds. The Pelgrom value is the hand value of section 11. With 30 samples a
+sigma carries a statistical error of about 13 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Pair
+     - Tail
+     - Mean offset
+     - Sigma, 30 samples
+     - Pelgrom value
+   * - ``diffpair_cc_s``
+     - 5 uA
+     - -2.19 mV
+     - 7.44 mV
+     - 8.28 mV
+   * - ``diffpair_cc_m``
+     - 10 uA
+     - 0.44 mV
+     - 5.62 mV
+     - 5.86 mV
+   * - ``diffpair_cc_l``
+     - 20 uA
+     - -0.73 mV
+     - 3.47 mV
+     - 4.14 mV
+
+Without mismatch the extracted pairs null at -0.29, -0.19 and -0.18 mV for
+``s``, ``m`` and ``l`` (``signoff sim signoff/primitives.toml pairs --corner tt
+--samples 0``), which is small against the spread.
+
 The offset spread of ``diffpair_cc_m`` misses the stretch limit of 3 mV.
 Meeting it at this width needs a gate area near 7.6 um2 per side, a length
 near 2 um, which would load the integrator's feedback network with several
 times the gate capacitance. The pair keeps its length of 0.5 um.
 
-11. Mirror Cross-Checks
-=======================
+The same run's post script gives the side capacitances below, in fF. The
+largest difference is 0.019 fF, between the drains of ``diffpair_cc_l``,
+against the 0.05 fF that ``tests/test_pairs_bench.py`` allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Pair
+     - da
+     - db
+     - ga
+     - gb
+     - da - db
+     - ga - gb
+   * - ``diffpair_cc_s``
+     - 3.458
+     - 3.474
+     - 5.996
+     - 5.993
+     - -0.016
+     - +0.002
+   * - ``diffpair_cc_m``
+     - 3.808
+     - 3.826
+     - 6.177
+     - 6.175
+     - -0.018
+     - +0.002
+   * - ``diffpair_cc_l``
+     - 4.372
+     - 4.391
+     - 6.481
+     - 6.479
+     - -0.019
+     - +0.002
+
+The db rail is the outer of the two drain rails. In a trial extraction with
+the two gate rails swapped, 0.035 fF moved between the gates, so the outer
+place is worth about 0.018 fF, which is the amount by which db leads da.
+
+11. Mirror and Pair Cross-Checks
+================================
+
+11.1 Mirrors
+------------
 
 ``tests/test_crosscheck_mirrors.py`` runs the ``mirrors`` bench deck on the
-schematic views at tt and holds two figures of ``mirror_ncas_m`` and
-``mirror_pcas_m`` against hand values from the operating point of the same
-circuit. The ratio error must have the sign and lie within 20 % of
-(gds / ID)(VDS2 - VDS1) of the mirror devices, and the output resistance must
-lie within 20 % of the cascode value (gm + gmb) ro4 ro2 + ro4 + ro2, divided
-by the number of stacks. The run gives the values below.
+schematic views at tt and holds two figures of each of the six mirrors
+against hand values from the operating point of the same circuit. The ratio
+error must have the sign and lie within 20 % of (gds / ID)(VDS2 - VDS1) of
+the mirror devices, and the output resistance must lie within 20 % of the
+cascode value (gm + gmb) ro4 ro2 + ro4 + ro2, divided by the number of
+stacks. A table in the test holds each mirror's reference current and ratio,
+and a case holds that table to the cell descriptions. The test's own
+fixtures, called once outside pytest to print their values, give the figures
+below. All six lie within 1.3 % of their hand values, and none is a listed
+miss.
 
 .. list-table::
    :header-rows: 1
@@ -1145,16 +1280,115 @@ by the number of stacks. The run gives the values below.
      - Error, hand
      - Rout, bench
      - Rout, hand
+   * - ``mirror_ncas_s``
+     - +0.0229 %
+     - +0.0230 %
+     - 244.4 Mohm
+     - 243.9 Mohm
    * - ``mirror_ncas_m``
      - +0.0182 %
      - +0.0183 %
      - 74.0 Mohm
      - 73.9 Mohm
+   * - ``mirror_ncas_l``
+     - +0.0147 %
+     - +0.0148 %
+     - 25.1 Mohm
+     - 25.0 Mohm
+   * - ``mirror_pcas_s``
+     - -0.00611 %
+     - -0.00603 %
+     - 5337 Mohm
+     - 5384 Mohm
    * - ``mirror_pcas_m``
-     - -0.0065 %
-     - -0.0064 %
+     - -0.00645 %
+     - -0.00638 %
      - 1534 Mohm
      - 1541 Mohm
+   * - ``mirror_pcas_l``
+     - -0.0118 %
+     - -0.0117 %
+     - 246.7 Mohm
+     - 246.8 Mohm
+
+11.2 Pair Offset
+----------------
+
+The kit draws pfet_01v8 mismatch as one threshold shift per instance. In
+``libs.tech/combined/continuous/models_fet.spice`` the subcircuit
+sky130_fd_pr__pfet_01v8 adds to delvto the term
+sw_mm_vth0_sky130_fd_pr__pfet_01v8 x mismatch_factor x MC_MM_SWITCH x
+AGAUSS(0, 1.0, 1) / sqrt(l w mult), with l and w in um. ``models_global.spice``
+sets sw_mm_vth0_sky130_fd_pr__pfet_01v8 to 5.856e-3, so one instance has
+sigma(Vt) = 5.856 mV um / sqrt(W L). The tt_mm section sets mismatch_factor
+and MC_MM_SWITCH to 1. The oxide and mobility terms are commented out in that
+subcircuit, so the kit draws no current-factor mismatch, and the beta term of
+the offset is zero whatever the pair's gm/ID.
+
+A side is four fingers in parallel, each its own instance, so its threshold
+is the mean of four draws, sigma(Vt) / 2 of one finger, which equals
+5.856 mV um / sqrt(W L) with W the side width. The offset is the difference
+of two sides::
+
+    sigma(Vos) = sqrt(2) x 5.856 mV um / sqrt(4 Wf L)
+
+With L = 0.5 um and finger widths Wf of 0.5, 1 and 2 um this gives 8.28,
+5.86 and 4.14 mV for ``s``, ``m`` and ``l``.
+
+``tests/test_crosscheck_pairs.py`` reads the constant and the form of the
+term from the kit files, and fails if the subcircuit holds any other
+mismatch draw. One deck of 120 pairs of each size on the schematic views, at
+tt with mismatch and seed 1, biased as in the bench, gives each pair's offset
+from two operating points 1 mV apart and each finger's threshold from the
+same run. The case holds the simulated sigma within 0.8 to 1.25 times the
+hand value for each size, and the slope of offset on the threshold difference
+of the sides, the mean threshold magnitude of A less that of B, within 0.9 to 1.1 with a
+correlation above 0.98. A second case runs ``benches/pairs.sp`` itself at
+seeds 1, 2 and 3, prints each finger's threshold after the sweep, and holds
+each printed offset within a quarter of the hand sigma of its pair's
+threshold difference, and the slope over the nine pairs within 0.9 to 1.1.
+The fingers' gm/ID at the bench's bias is 12.1 to 12.6 per volt. The test's
+fixtures, called once outside pytest to print their values, give the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Pair
+     - Sigma, 120 pairs
+     - Pelgrom value
+     - Ratio
+   * - ``diffpair_cc_s``
+     - 9.11 mV
+     - 8.28 mV
+     - 1.10
+   * - ``diffpair_cc_m``
+     - 6.10 mV
+     - 5.86 mV
+     - 1.04
+   * - ``diffpair_cc_l``
+     - 4.05 mV
+     - 4.14 mV
+     - 0.98
+
+At 120 samples a sigma carries about 6.5 % of statistical error. The
+threshold of a side is the mean of its four draws only to first order, and
+the second-order part leaves a spread between offset and threshold
+difference of 0.51, 0.23 and 0.12 mV for ``s``, ``m`` and ``l``.
+
+11.3 Pair Capacitance
+---------------------
+
+``tests/test_pairs_bench.py`` extracts the three pairs with ``signoff
+extract`` and runs the wiring alone, devices left out, in ngspice: each side
+net is driven with 1 V at 1 MHz while every other port sits at 0 V, and the
+current gives the net's total capacitance. The post script's sums must agree
+with it within 0.1 % on every net and within 0.002 fF on each difference,
+and the two agree to 1e-5 fF. The same file holds the script to
+small netlists: a difference of 0.0501 fF fails and 0.0499 fF passes on
+either side, the larger of the two differences wins in either order and
+either sign, and a garbled, partial, missing or schematic netlist fails.
 
 12. Layout Figures
 ==================
@@ -1189,14 +1423,14 @@ datasheet.
      - 38.51 x 7.45
      - 286.90
    * - ``diffpair_cc_s``
-     - 10.91 x 5.95
-     - 64.91
+     - 10.91 x 8.45
+     - 92.19
    * - ``diffpair_cc_m``
-     - 10.91 x 6.45
-     - 70.37
+     - 10.91 x 8.95
+     - 97.64
    * - ``diffpair_cc_l``
-     - 10.91 x 7.45
-     - 81.28
+     - 10.91 x 9.95
+     - 108.55
    * - ``guardring_s``
      - 5.83 x 5.83
      - 33.99
