@@ -102,6 +102,19 @@ def test_a_rail_that_nothing_reaches_is_refused(changes, words):
         rowcell.build(_plan(**changes))
 
 
+@pytest.mark.parametrize("net", ["gb", "s"])
+def test_extending_a_rail_that_is_not_there_or_on_the_ring_is_refused(net):
+    with pytest.raises(CellError, match=f"{net} has no rail of its own"):
+        rowcell.build(_plan(extended=((net, 200),)))
+
+
+def test_an_extended_rail_runs_on_at_both_ends():
+    _, plain, _, _ = rowcell.build(_plan())
+    _, longer, _, _ = rowcell.build(_plan(extended=(("ga", 200),)))
+    assert (longer["ga"].x0, longer["ga"].x1) == (plain["ga"].x0 - 200, plain["ga"].x1 + 200)
+    assert (longer["da"].x0, longer["da"].x1) == (plain["da"].x0, plain["da"].x1)
+
+
 def test_shields_too_close_to_a_gate_strap_are_refused():
     with pytest.raises(CellError, match="under m1.2"):
         rowcell.build(_plan(l=300))

@@ -130,10 +130,14 @@ def build(plan):
     xs = [column.x for column in row.columns] + [head.x for head in row.heads if not head.finger.dummy]
     span = (min(xs) - rail_end, max(xs) + rail_end)
     reach = {(net, y): span for net, y in top_rails + gate_rails}
+
+    # rails that run on past the row
     for net, length in plan.extended:
-        for key in reach:
-            if key[0] == net:
-                reach[key] = (span[0] - length, span[1] + length)
+        keys = [key for key in reach if key[0] == net]
+        if not keys or net == plan.ring_net:
+            raise CellError(f"{plan.name}: {net} has no rail of its own to extend")
+        for key in keys:
+            reach[key] = (span[0] - length, span[1] + length)
 
     # jumpers join a net's first top and gate rails left of the row
     m1_left = min(rect.x0 for rect in drawing.rects if rect.layer == "met1")
