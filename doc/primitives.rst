@@ -326,9 +326,9 @@ does, ``diffpair_cc_m`` fails with the line below (broken here).
 .. code-block:: text
 
    FAIL diffpair_cc_m: p+ tap at (0.125, 0.125) um has a gap and encloses
-   nothing; declared p+ ring on vss at (0.125, 0.125) to (10.785, 6.325) um
+   nothing; declared p+ ring on vss at (0.125, 0.125) to (10.785, 8.825) um
    is not closed in the layout: no p+ tap at (0.125, 0.415) to (0.415,
-   6.035) um; n-well at (0.565, 0.565) to (10.345, 5.885) um holds devices
+   8.535) um; n-well at (0.565, 0.565) to (10.345, 8.385) um holds devices
    and lies outside every closed p+ ring; no ring of this cell is on a
    supply port
 
@@ -1577,9 +1577,8 @@ against the 0.05 fF that ``tests/test_pairs_bench.py`` allows.
      - -0.019
      - +0.002
 
-The db rail is the outer of the two drain rails. In a trial extraction with
-the two gate rails swapped, 0.035 fF moved between the gates, so the outer
-place is worth about 0.018 fF, which is the amount by which db leads da.
+The db rail is the outer of the two drain rails, and db leads da by 0.016 to
+0.019 fF in the three sizes.
 
 11. Mirror and Pair Cross-Checks
 ================================
