@@ -204,59 +204,41 @@ def read_netlist(text):
 
     devices: (net, net, w um, l um, multiplier); wiring: (net, net, farad).
     """
-    circuits, current = {}, None
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((len(lines) + 1, stripped))
+    try:
+        found = spice.subcircuits(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
-    for number_, statement in lines:
-        if not statement or statement.startswith("*"):
-            continue
-        words = statement.split()
-        keyword = words[0].lower()
-        where = f"line {number_}"
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise BenchError(f"{where}: unexpected .subckt")
-            current = words[1]
-            circuits[current] = (tuple(words[2:]), [], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise BenchError(f"{where}: .ends outside a subcircuit")
-            current = None
-        elif keyword == ".end":
-            break
-        elif current is None:
-            raise BenchError(f"{where}: {words[0]} outside a subcircuit")
-        elif keyword.startswith("c"):
-            if len(words) != 4:
-                raise BenchError(f"{where}: a capacitor line needs two nodes and a value: {statement!r}")
-            circuits[current][2].append((words[1], words[2], number(words[3])))
-        elif keyword.startswith("r"):
-            if len(words) != 4:
-                raise BenchError(f"{where}: a resistor line needs two nodes and a value: {statement!r}")
-            number(words[3])
-        elif keyword.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(nodes) != 3 or nodes[-1].lower() != MODEL:
-                raise BenchError(f"{where}: only {MODEL} devices are expected, not {statement!r}")
-            unknown = sorted(set(settings) - {"w", "l", "m"})
-            if unknown or "w" not in settings or "l" not in settings:
-                raise BenchError(f"{where}: a MIM device needs w and l only: {statement!r}")
-            w, l = float(settings["w"]), float(settings["l"])
-            multiplier = float(settings.get("m", "1"))
-            if not (w > 0 and l > 0 and multiplier > 0):
-                raise BenchError(f"{where}: sizes must be positive: {statement!r}")
-            circuits[current][1].append((nodes[0], nodes[1], w, l, multiplier))
-        else:
-            raise BenchError(f"{where}: cannot read {statement!r}")
-    if current is not None:
-        raise BenchError(f"subcircuit {current} has no .ends")
+    circuits = {}
+    for name, (ports, elements) in found.items():
+        devices, wiring = [], []
+        for line_number, words in elements:
+            keyword = words[0].lower()
+            where, statement = f"line {line_number}", " ".join(words)
+            if keyword.startswith("c"):
+                if len(words) != 4:
+                    raise BenchError(f"{where}: a capacitor line needs two nodes and a value: {statement!r}")
+                wiring.append((words[1], words[2], number(words[3])))
+            elif keyword.startswith("r"):
+                if len(words) != 4:
+                    raise BenchError(f"{where}: a resistor line needs two nodes and a value: {statement!r}")
+                number(words[3])
+            elif keyword.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                if len(nodes) != 3 or nodes[-1].lower() != MODEL:
+                    raise BenchError(f"{where}: only {MODEL} devices are expected, not {statement!r}")
+                unknown = sorted(set(settings) - {"w", "l", "m"})
+                if unknown or "w" not in settings or "l" not in settings:
+                    raise BenchError(f"{where}: a MIM device needs w and l only: {statement!r}")
+                w, l = float(settings["w"]), float(settings["l"])
+                multiplier = float(settings.get("m", "1"))
+                if not (w > 0 and l > 0 and multiplier > 0):
+                    raise BenchError(f"{where}: sizes must be positive: {statement!r}")
+                devices.append((nodes[0], nodes[1], w, l, multiplier))
+            else:
+                raise BenchError(f"{where}: cannot read {statement!r}")
+        circuits[name] = (ports, devices, wiring)
     return circuits
 
 

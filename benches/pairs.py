@@ -31,45 +31,30 @@ def read_wiring(text):
     Kit devices and wiring resistors are passed over; any other element
     line, or a capacitor line that is not two nodes and a value, is refused.
     """
-    statements = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.split(" $")[0].strip()
-        if stripped.startswith("+") and statements:
-            statements[-1] = (statements[-1][0], statements[-1][1] + " " + stripped[1:])
-        elif stripped and not stripped.startswith("*"):
-            statements.append((number, stripped))
+    try:
+        found = spice.subcircuits(text)
+    except ValueError as error:
+        raise CapacitanceError(str(error)) from None
 
-    circuits, current = {}, None
-    for number, statement in statements:
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(words) < 2:
-                raise CapacitanceError(f"line {number}: unexpected .subckt")
-            current = words[1]
-            circuits[current] = (tuple(words[2:]), [])
-        elif keyword == ".ends":
-            if current is None:
-                raise CapacitanceError(f"line {number}: .ends outside a subcircuit")
-            current = None
-        elif keyword == ".end":
-            break
-        elif current is None:
-            raise CapacitanceError(f"line {number}: {words[0]} outside a subcircuit")
-        elif keyword[0] == "c":
-            if len(words) != 4:
-                raise CapacitanceError(f"line {number}: a capacitor needs two nodes and a value: {statement!r}")
-            try:
-                value = spice.number(words[3])
-            except ValueError as error:
-                raise CapacitanceError(f"line {number}: {error}") from None
-            if value < 0:
-                raise CapacitanceError(f"line {number}: negative capacitance {words[3]}")
-            circuits[current][1].append((words[1], words[2], value))
-        elif keyword[0] not in "xr":
-            raise CapacitanceError(f"line {number}: unexpected element {words[0]}")
-    if current is not None:
-        raise CapacitanceError(f"subcircuit {current} has no .ends")
+    circuits = {}
+    for name, (ports, elements) in found.items():
+        wiring = []
+        for number, words in elements:
+            keyword = words[0].lower()
+            if keyword[0] == "c":
+                if len(words) != 4:
+                    raise CapacitanceError(f"line {number}: a capacitor needs two nodes and a value: "
+                                           f"{' '.join(words)!r}")
+                try:
+                    value = spice.number(words[3])
+                except ValueError as error:
+                    raise CapacitanceError(f"line {number}: {error}") from None
+                if value < 0:
+                    raise CapacitanceError(f"line {number}: negative capacitance {words[3]}")
+                wiring.append((words[1], words[2], value))
+            elif keyword[0] not in "xr":
+                raise CapacitanceError(f"line {number}: unexpected element {words[0]}")
+        circuits[name] = (ports, wiring)
     return circuits
 
 

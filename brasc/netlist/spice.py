@@ -22,6 +22,45 @@ def number(text):
     return value
 
 
+def subcircuits(text):
+    """Element lines of each subcircuit, {name: (ports, [(line number, words)])}.
+
+    Continuation lines join the line before them, comments and inline ' $'
+    notes are dropped, and nothing after .end is read.  Unpaired .subckt
+    and .ends lines, or an element outside a subcircuit, raise ValueError.
+    """
+    statements = []
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.split(" $")[0].strip()
+        if stripped.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + stripped[1:])
+        elif stripped and not stripped.startswith("*"):
+            statements.append((line_number, stripped))
+
+    circuits, current = {}, None
+    for line_number, statement in statements:
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise ValueError(f"line {line_number}: unexpected .subckt")
+            current = words[1]
+            circuits[current] = (tuple(words[2:]), [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(f"line {line_number}: .ends outside a subcircuit")
+            current = None
+        elif keyword == ".end":
+            break
+        elif current is None:
+            raise ValueError(f"line {line_number}: {words[0]} outside a subcircuit")
+        else:
+            circuits[current][1].append((line_number, words))
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no .ends")
+    return circuits
+
+
 def _um(nm):
     return f"{nm / 1000:g}"
 
