@@ -191,6 +191,9 @@ def routing(size):
 # ----------------------------------------------------------------------
 
 CUT = {"via2": R("via2.1a"), "via3": R("via3.1")}
+CUT_PITCH  = 1000             # along every shield line
+CUT_MARGIN = 200              # from a line's ends
+CUT_KEEP   = 100              # met3 left round a cut at a notch
 
 
 def _cut_line(drawing, layer, x0, y0, x1, y1, keep_out=()):
@@ -199,11 +202,11 @@ def _cut_line(drawing, layer, x0, y0, x1, y1, keep_out=()):
     horizontal = x1 - x0 >= y1 - y0
     start, stop = (x0, x1) if horizontal else (y0, y1)
     middle = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
-    for position in cut_positions(start + 200, stop - 200, size, 1000 - size):
+    for position in cut_positions(start + CUT_MARGIN, stop - CUT_MARGIN, size, CUT_PITCH - size):
         box = ((position, snap(middle - size // 2), position + size, snap(middle - size // 2) + size)
                if horizontal else
                (snap(middle - size // 2), position, snap(middle - size // 2) + size, position + size))
-        grown = grow(box, 100)
+        grown = grow(box, CUT_KEEP)
         if any(grown[0] < out[2] and out[0] < grown[2] and grown[1] < out[3] and out[1] < grown[3]
                for out in keep_out):
             continue
@@ -341,16 +344,15 @@ def capmim_array(size_name):
 
             # bottom stub from a via2 at the plate's end
             bx0, bx1 = centre + STUB_OFFSET - BOTTOM_STUB // 2, centre + STUB_OFFSET + BOTTOM_STUB // 2
-            cut = R("via2.1a")
+            cut = CUT["via2"]
             gap_to_cut = R("capm.8") + R("via2.4")
-            via_x = snap(centre + STUB_OFFSET - cut // 2)
             if direction == "up":
                 via_y = y0 + UNIT_L + gap_to_cut
                 drawing.add("met2", bx0, via_y - R("via2.5"), bx1, reach[1])
             else:
                 via_y = y0 - gap_to_cut - cut
                 drawing.add("met2", bx0, reach[0], bx1, via_y + cut + R("via2.5"))
-            drawing.add("via2", via_x, via_y, via_x + cut, via_y + cut)
+            _cut(drawing, "via2", centre + STUB_OFFSET, via_y + cut // 2)
 
             if active:
                 shield_cuts.setdefault((gap, outer, "met4"), []).append((tx0 - SPACE, tx1 + SPACE))
@@ -358,16 +360,14 @@ def capmim_array(size_name):
 
     # ---- mesh -------------------------------------------------------------
     # junctions of each track with its bus, and the notches they cut
-    junctions = []              # (gap, slot, net, x, kind)
+    junctions = []              # (gap, slot, net, x, y, kind)
     for (gap, slot), letter in sorted(slots.items()):
+        low, high = line(gap, slot)
         for net, bus, kind in ((nets[letter].top, top_bus, "top"), (nets[letter].bottom, bottom_bus, "bottom")):
-            x = (bus[net][0] + bus[net][1]) // 2
-            junctions.append((gap, slot, net, x, kind))
+            junctions.append((gap, slot, net, (bus[net][0] + bus[net][1]) // 2, (low + high) // 2, kind))
 
     notches = {}
-    for gap, slot, _, x, _ in junctions:
-        low, high = line(gap, slot)
-        y = (low + high) // 2
+    for gap, slot, _, x, y, _ in junctions:
         box_y = (fence_bottom(gap), y + NOTCH // 2) if slot == "slot_low" else \
                 (y - NOTCH // 2, fence_bottom(gap) + ROW_FENCE)
         notches.setdefault(gap, []).append((x - NOTCH // 2, box_y[0], x + NOTCH // 2, box_y[1]))
@@ -411,13 +411,11 @@ def capmim_array(size_name):
 
     # ---- buses --------------------------------------------------------------
     buses = {}
-    for gap, slot, net, x, kind in junctions:
-        low, high = line(gap, slot)
-        _stack(drawing, x, (low + high) // 2)
+    for *_, x, y, _ in junctions:
+        _stack(drawing, x, y)
     for kind, table, layer, via in (("top", top_bus, "met2", "via2"), ("bottom", bottom_bus, "met4", "via3")):
         for net, (x0, x1) in table.items():
-            ys = [(line(gap, slot)[0] + line(gap, slot)[1]) // 2
-                  for gap, slot, name, _, k in junctions if name == net and k == kind]
+            ys = [y for _, _, name, _, y, k in junctions if name == net and k == kind]
             buses[net] = drawing.add(layer, x0, min(ys) - BUS_END, x1, max(ys) + BUS_END)
 
         # shields beside every bus, on the mesh strips they cross
