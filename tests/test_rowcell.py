@@ -119,3 +119,31 @@ def test_shields_too_close_to_a_gate_strap_are_refused():
     with pytest.raises(CellError, match="under m1.2"):
         rowcell.build(_plan(l=300))
     rowcell.build(_plan(l=300, shields=False))
+
+
+# ----------------------------------------------------------------------
+# Gate bar
+# ----------------------------------------------------------------------
+
+def _switch_plan(gates, **changes):
+    """Fingers at minimum length about alternating source and drain, no dummies."""
+    fingers = tuple(Finger("M1", gate, 150, "s", "d") for gate in gates)
+    regions = tuple(Region("sd"[index % 2]) for index in range(len(gates) + 1))
+    settings = dict(name="bar_test", model="nfet_01v8", width=1000, fingers=fingers, regions=regions,
+                    body="vss", top_nets=("d", "s"), gate_nets=tuple(dict.fromkeys(gates)), ring_net="vss")
+    return rowcell.RowPlan(**(settings | changes))
+
+
+def test_minimum_length_fingers_need_the_gate_bar():
+    with pytest.raises(CellError, match="closer than poly.2"):
+        rowcell.build(_switch_plan("ggg"))
+    drawing, _, _, _ = rowcell.build(_switch_plan("ggg", gate_bar=True))
+    pads = sorted((rect.x0, rect.x1) for rect in drawing.rects
+                  if rect.layer == "poly" and rect.y1 < 0)
+    assert all(left[1] >= right[0] for left, right in zip(pads, pads[1:]))
+
+
+@pytest.mark.parametrize("gates", ["ab", "aab", "abb"])
+def test_the_gate_bar_joins_no_two_gate_nets(gates):
+    with pytest.raises(CellError, match="closer than poly.2"):
+        rowcell.build(_switch_plan(gates, gate_bar=True))

@@ -66,8 +66,13 @@ class Row:
     heads:   tuple
 
 
-def draw_row(drawing, *, model, width, fingers, regions, body, x=0, y=0):
-    """Draw the strip and one kit device per finger; return its contact points."""
+def draw_row(drawing, *, model, width, fingers, regions, body, x=0, y=0, gate_bar=False):
+    """Draw the strip and one kit device per finger; return its contact points.
+
+    With ``gate_bar``, neighbouring gate contacts of one gate net are joined
+    by a poly bar, so fingers at minimum length may sit closer than poly.2
+    allows between separate contacts.
+    """
     if len(regions) != len(fingers) + 1:
         raise CellError(f"{drawing.name}: {len(fingers)} fingers need {len(fingers) + 1} regions")
     if width < R("difftap.2"):
@@ -120,7 +125,10 @@ def draw_row(drawing, *, model, width, fingers, regions, body, x=0, y=0):
         centre = (g0 + g1) // 2
         half = max(R("licon.1") // 2 + R("licon.8"), (g1 - g0) // 2)
         pad = (snap(centre - half), y + HEAD_PAD[0], snap(centre - half) + 2 * half, y + HEAD_PAD[1])
-        for previous in pad_boxes:
+        joined = gate_bar and index > 0 and fingers[index - 1].gate == finger.gate
+        if joined and pad[0] > pad_boxes[-1][2]:
+            drawing.add("poly", pad_boxes[-1][2], pad[1], pad[0], pad[3])
+        for previous in pad_boxes[:-1] if joined else pad_boxes:
             if pad[0] - previous[2] < R("poly.2"):
                 raise CellError(f"{drawing.name}: gate contacts of fingers {index - 1} and {index} "
                                 f"are closer than poly.2; lengthen the gate or widen the region")

@@ -57,6 +57,7 @@ class RowPlan:
     jumpers:   tuple = ()
     shields:   bool = False     # ring-net met1 between neighbouring gate straps
     extended:  tuple = ()       # (net, nm): that net's rails run on this far at each end
+    gate_bar:  bool = False     # poly bar joining neighbouring gate contacts of one net
 
 
 def ring_inner(drawing):
@@ -74,7 +75,7 @@ def build(plan):
     """Draw the row, its straps, rails and rings; return the drawing and each net's first rail."""
     drawing = Drawing(plan.name)
     row = mos.draw_row(drawing, model=plan.model, width=plan.width, fingers=plan.fingers,
-                       regions=plan.regions, body=plan.body)
+                       regions=plan.regions, body=plan.body, gate_bar=plan.gate_bar)
     diff = row.diff
 
     # rail heights, outward from the row, one per entry
