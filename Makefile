@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives
 
-.PHONY: all views fresh rings datasheets test
+.PHONY: all views fresh rings datasheets tables test
 
 all: views
 
@@ -25,6 +25,10 @@ datasheets: fresh
 	@for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml && $(PYTHON) -m brasc.datasheet $$config || exit 1; \
 	done
+
+# gm/ID and switch tables from the kit models, committed in benches/tables
+tables:
+	$(PYTHON) benches/gmid_sweep.py
 
 # Every step runs even after a failure, so the pending list is always printed.
 # signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR.

@@ -14,6 +14,10 @@ import brasc
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 SCRIPTS = sorted(path.relative_to(ROOT) for path in (ROOT / "benches").glob("*.py"))
 
+# Without arguments gmid_sweep.py rewrites the committed tables in a run of
+# most of a minute, so it is asked for its help text instead.
+ARGUMENTS = {pathlib.Path("benches/gmid_sweep.py"): ["--help"]}
+
 
 @pytest.fixture
 def decoy(tmp_path):
@@ -41,7 +45,7 @@ def test_module_commands_import_this_tree(decoy):
 @pytest.mark.parametrize("script", SCRIPTS, ids=str)
 def test_bench_scripts_run_by_path_import_this_tree(decoy, script):
     environment = {key: value for key, value in decoy.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, str(script), *ARGUMENTS.get(script, [])], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert "decoy" not in result.stderr
     assert "Traceback" not in result.stderr

@@ -22,6 +22,11 @@ Two more targets serve the datasheets. `make rings` runs the guard-ring rule
 check alone, and `make datasheets` runs every sign-off configuration and
 writes its figure table, `doc/NAME_figures.rst`, from the run's values.
 
+`make tables` sweeps the kit's device models with `benches/gmid_sweep.sp` and
+rewrites the gm/ID and switch tables in `benches/tables/`, which `brasc.tables`
+reads for the sizing code. It runs twenty ngspice processes, two at a time, in
+about 50 s, and is part of neither `make` nor `make test`.
+
 ## 2. Tools
 
 The project needs the `signoff` command, which is the project's sign-off: it
