@@ -29,7 +29,7 @@ BUILD   = ROOT / "build"
 
 # gm/ID curves: one finger, each L at each vds and vsb, gate magnitude swept
 GMID_W    = 2.0
-GMID_L    = {"nfet_01v8": (0.25, 0.5, 1.0, 2.0), "pfet_01v8": (0.25, 0.35, 0.5, 1.0, 2.0)}
+GMID_L    = {"nfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0), "pfet_01v8": (0.15, 0.25, 0.35, 0.5, 1.0, 2.0)}
 GMID_VSB  = {"nfet_01v8": (0.0, 0.3), "pfet_01v8": (0.0,)}
 GMID_VDS  = (0.25, 0.5)
 GMID_GATE = (0.30, 1.50, 0.04)                  # V: first, last, step

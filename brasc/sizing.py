@@ -1,0 +1,840 @@
+# ----------------------------------------------------------------------
+# sizing.py   Settling-driven sizing of the first integrator
+# ----------------------------------------------------------------------
+"""Every integrator cell takes its sizes from this module.
+
+The flow follows section 6.4.2 of the reference thesis, with the two-pole
+settling form of its equations 5.25 to 5.28 in place of the single pole,
+and the common-mode edges of design review DR18.  Device figures come from
+the gm/ID and switch tables in benches/tables, read through brasc.tables.
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from brasc import tables
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+REPORT = ROOT / "doc" / "sizing.rst"
+
+
+class SizingError(Exception):
+    """A step whose inputs are unusable or whose result misses its limit."""
+
+
+# ----------------------------------------------------------------------
+# Specification
+# ----------------------------------------------------------------------
+
+CS   = 30e-15                 # sampling capacitor per half
+CINT = 150e-15                # integrating capacitor per half
+CS2  = 30e-15                 # next stage's sampling capacitor
+
+PERIOD      = 10e-9
+PHI2_HIGH   = 4.8e-9          # 5 ns slot less the 0.2 ns non-overlap gap
+PHI2D_DELAY = 0.2e-9
+TURN_ON     = 0.2e-9          # switch turn-on, taken from the clock edge
+WINDOW      = PHI2_HIGH - PHI2D_DELAY - TURN_ON
+
+TAU_LIMIT    = PERIOD / 10    # equation 6.12
+SWITCH_LIMIT = TAU_LIMIT / 4  # series switch resistance times Cs
+
+STEPS      = (0.3, 0.9)       # differential steps: the bench's and the largest legal one
+SWING      = 0.15             # output swing per side, for 0.3 V differential
+VREFP      = 0.60
+VREFN      = 0.10
+INPUT_CM   = 0.35
+INPUT_HIGH = INPUT_CM + 0.2   # 0.4 V differential about 0.35 V
+
+SLEW_MARGIN      = 1.4        # section 6.4.2, step 4
+SETTLING_LIMIT   = 4.0        # %, the settling_error row
+GAIN_TARGET      = 52.0       # dB at the swing ends, 6 dB over the 46 dB row
+RESET_START      = 0.3        # differential volts on Cint when rst rises
+RESET_RESIDUE    = 1e-3
+CMFB_SHARE_LIMIT = CS / 3     # CMFB capacitance on each output
+
+# Loads that no cell of this issue draws yet, kept apart so the report can
+# name them.  The comparator is outside the block; the wiring between the
+# cells of integrator1 is an allowance until that layout exists.
+COMPARATOR_INPUT = 5e-15
+WIRING           = 3e-15      # per node
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    margin:  float            # least edge margin, volts
+    crossing: bool = False
+
+
+CORNERS = (
+    Corner("tt",      "tt", 1.80,  27, 0.10),
+    Corner("ss",      "ss", 1.62,  85, 0.10),
+    Corner("ff",      "ff", 1.98, -40, 0.10),
+    Corner("ss_cold", "ss", 1.62, -40, 0.05, crossing=True),
+    Corner("ff_hot",  "ff", 1.62,  85, 0.05, crossing=True),
+)
+SIGNED = tuple(corner for corner in CORNERS if not corner.crossing)
+SWITCH_CORNER = "ss_cold"
+
+
+# ----------------------------------------------------------------------
+# Loop and settling
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Loop:
+    """The phase 2 half circuit: Cs through the series switches onto the
+    summing node, Cint from there to the output, the OTA as gm into the load."""
+    rs:   float               # series switch resistance
+    cs:   float
+    cp:   float               # summing node to ground, OTA input included
+    cint: float
+    cl:   float               # output to ground
+    gm:   float
+
+    @property
+    def beta(self):
+        return feedback_factor(self.cs, self.cp, self.cint)
+
+
+def feedback_factor(cs, cp, cint):
+    return cint / (cint + cs + cp)
+
+
+def loop_tau(loop):
+    """Equation 6.10 with the summing node's capacitance kept in beta.
+
+    With cp = 0, (1 - beta) Cint / beta is Cs and this is the reference's form.
+    """
+    beta = loop.beta
+    return loop.rs * loop.cs + ((1 - beta) * loop.cint + loop.cl) / (beta * loop.gm)
+
+
+def gm_for_tau(rs, cs, cp, cint, cl, tau=TAU_LIMIT):
+    """Equation 6.12: the least gm that keeps loop_tau at ``tau``."""
+    room = tau - rs * cs
+    if room <= 0:
+        raise SizingError(f"the switches alone give {rs * cs * 1e9:.3f} ns, past tau {tau * 1e9:.3f} ns")
+    beta = feedback_factor(cs, cp, cint)
+    return ((1 - beta) * cint + cl) / (beta * room)
+
+
+def two_pole(loop):
+    """Coefficients of equations 5.25 to 5.28 for the closed loop.
+
+    The output follows (1 - s tz) / (1 + b s + a s^2) of its final value.
+    b is loop_tau; a and tz come from the same node equations, tz being the
+    right-half-plane zero of the path through Cint.
+    """
+    d = loop.cp * loop.cint + loop.cp * loop.cl + loop.cint * loop.cl
+    a = loop.rs * loop.cs * d / (loop.gm * loop.cint)
+    return a, loop_tau(loop), loop.cint / loop.gm
+
+
+def linear_error(loop, t):
+    """Settling error left at time t of the linear two-pole response, as a fraction."""
+    a, b, tz = two_pole(loop)
+    if a <= 0:
+        return math.exp(-t / b) * (1 + tz / b)
+    roots = np.roots([a, b, 1.0]).astype(complex)
+    taus = -1 / roots
+    if abs(taus[0] - taus[1]) < 1e-6 * abs(taus[0]):
+        taus = taus * np.array([1 + 1e-6, 1 - 1e-6])
+    one, other = taus
+
+    # residues of (1 - s tz) / ((1 + s one)(1 + s other) s)
+    first = -(one + tz) / (one - other)
+    second = -(other + tz) / (other - one)
+    return float(abs(first * np.exp(-t / one) + second * np.exp(-t / other)))
+
+
+def settle(loop, step, current, t=WINDOW, points=1000):
+    """Settling error of one half after a differential input step, in %.
+
+    The OTA output current of the half is gm times the summing node voltage,
+    held within plus or minus half the tail current, which is what slews.
+    The half circuit is integrated with fourth-order Runge-Kutta; the final
+    value is -Cs/Cint of the half step.  Every field of ``loop`` and
+    ``current`` may be an array, so that many candidates run at once.
+    """
+    rs, cs, cp, cint, cl, gm = (np.asarray(value, dtype=float) for value in
+                                (loop.rs, loop.cs, loop.cp, loop.cint, loop.cl, loop.gm))
+    limit = np.asarray(current, dtype=float) / 2
+    half_step = step / 2
+    determinant = cint * cint - (cp + cint) * (cint + cl)
+
+    def slope(charge, x, y):
+        current_in = (half_step - charge - x) / rs
+        sink = limit * np.tanh(gm * x / limit)
+        dx = (-(cint + cl) * current_in + cint * sink) / determinant
+        dy = ((cp + cint) * sink - cint * current_in) / determinant
+        return current_in / cs, dx, dy
+
+    dt = t / points
+    shape = np.broadcast(rs, cs, cp, cint, cl, gm, limit).shape
+    charge, x, y = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    for _ in range(points):
+        k1 = slope(charge, x, y)
+        k2 = slope(*(v + dt / 2 * k for v, k in zip((charge, x, y), k1)))
+        k3 = slope(*(v + dt / 2 * k for v, k in zip((charge, x, y), k2)))
+        k4 = slope(*(v + dt * k for v, k in zip((charge, x, y), k3)))
+        charge, x, y = (v + dt / 6 * (a + 2 * b + 2 * c + d)
+                        for v, a, b, c, d in zip((charge, x, y), k1, k2, k3, k4))
+    final = -cs / cint * half_step
+    error = 100 * np.abs(y - final) / np.abs(final)
+    return float(error) if error.ndim == 0 else error
+
+
+def slew_current(step, beta, cs, cl, cint=None, window=WINDOW):
+    """Equation 6.2: the least tail current for the output to cover step/beta in the window.
+
+    The reference's load beta Cs + Cload is (1 - beta) Cint + Cload once the
+    summing node has capacitance of its own; both agree when it has none.
+    """
+    load = cl + ((1 - beta) * cint if cint is not None else beta * cs)
+    return (step / beta) / window * load
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Choice:
+    """A device's length, the table column it is read at and its density at tt."""
+    role:  str
+    model: str
+    l_um:  float
+    vds:   float
+    vsb:   float
+    gm_id: float              # 1/V at tt; the pair's is searched
+
+
+# The cascodes run at a lower density than the pair, so that their gate
+# voltage leaves the pair's source-drain voltage its margin (DR18).
+CHOICES = {
+    "tail":     Choice("tail",     "pfet_01v8", 1.0,  0.25, 0.0, 10.0),
+    "pair":     Choice("pair",     "pfet_01v8", 0.35, 0.25, 0.0, 14.0),
+    "pcascode": Choice("pcascode", "pfet_01v8", 0.25, 0.5,  0.0, 12.0),
+    "ncascode": Choice("ncascode", "nfet_01v8", 0.25, 0.5,  0.3, 14.0),
+    "load":     Choice("load",     "nfet_01v8", 1.0,  0.25, 0.0, 12.0),
+}
+PAIR_GM_ID = tuple(float(value) for value in range(8, 13))
+TAIL_CURRENTS = tuple(round(value * 1e-6, 9) for value in range(10, 121))
+FAULT_CASCODE_L = 0.15
+END_VDS = 0.25                # cascode voltage at a swing end, from the table
+
+
+@dataclass(frozen=True)
+class Point:
+    """A device of width w carrying current at one corner; totals, not per um."""
+    w_um:    float
+    current: float
+    vgs:     float
+    vdsat:   float
+    gm:      float
+    gds:     float
+    gmb:     float
+    cgg:     float
+    cgd:     float
+
+
+def _curve(choice, corner, folder, l_um=None, vds=None):
+    try:
+        return tables.gmid(choice.model, corner, folder).curve(l_um or choice.l_um, vds or choice.vds, choice.vsb)
+    except tables.TableError as error:
+        raise SizingError(f"{choice.role}: {error}") from None
+
+
+def width_for(choice, current, gm_id, folder):
+    """W in um that puts ``current`` at the density of ``gm_id`` at tt."""
+    try:
+        row = _curve(choice, "tt", folder).at("gm_id", gm_id)
+    except tables.TableError as error:
+        raise SizingError(f"{choice.role}: gm/ID {gm_id} at tt: {error}") from None
+    return current / row["id"]
+
+
+def point(choice, w_um, current, corner, folder, l_um=None, vds=None):
+    """The device of width ``w_um`` at ``current`` in one corner, read from the table."""
+    try:
+        row = _curve(choice, corner, folder, l_um, vds).at("id", current / w_um)
+    except tables.TableError as error:
+        raise SizingError(f"{choice.role} at {corner}: {error}") from None
+    return Point(w_um, current, row["vgs"], row["vdsat"], row["gm"] * w_um, row["gds"] * w_um,
+                 row["gmb"] * w_um, row["cgg"] * w_um, row["cgd"] * w_um)
+
+
+# ----------------------------------------------------------------------
+# Common modes
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edges:
+    """DR18's two edges and the output limits of one corner, in volts."""
+    tail:        float        # VDD - VCMI - |Vgs,pair| - Vdsat,tail
+    pair:        float        # Vsd,pair - Vdsat,pair
+    output_high: float        # highest output with the PMOS cascode saturated
+    output_low:  float        # lowest output with the NMOS cascode saturated
+
+
+def edges(corner, vcmi, cascode_gate, points, load_margin):
+    tail, pair, pcascode, ncascode, load = (points[role] for role in
+                                            ("tail", "pair", "pcascode", "ncascode", "load"))
+    pair_source = vcmi + pair.vgs
+    pair_drain = cascode_gate + pcascode.vgs
+    return Edges(
+        tail=corner.vdd - pair_source - tail.vdsat,
+        pair=pair_source - pair_drain - pair.vdsat,
+        output_high=pair_drain - pcascode.vdsat,
+        output_low=load.vdsat + load_margin + ncascode.vdsat,
+    )
+
+
+def check_edges(corner, found):
+    """Fails when either DR18 edge leaves less than the corner's margin."""
+    for name in ("tail", "pair"):
+        margin = getattr(found, name)
+        if margin < corner.margin:
+            raise SizingError(f"{corner.name}: the {name} edge leaves {margin * 1000:.0f} mV, "
+                              f"under {corner.margin * 1000:.0f} mV")
+
+
+def place_vcmi(windows):
+    """VCMI in the middle of the window that every corner leaves, on a 5 mV grid.
+
+    windows: {corner name: (lowest, highest)} with each corner's margins applied.
+    """
+    low_name = max(windows, key=lambda name: windows[name][0])
+    high_name = min(windows, key=lambda name: windows[name][1])
+    low, high = windows[low_name][0], windows[high_name][1]
+    if low > high:
+        raise SizingError(f"no VCMI holds both edges: {low_name} needs at least {low:.3f} V "
+                          f"and {high_name} allows at most {high:.3f} V")
+    return round((low + high) / 2 / 0.005) * 0.005
+
+
+def place_vcmo(limits, swing=SWING):
+    """VCMO for the widest symmetric swing over every corner; returns (VCMO, least room)."""
+    low = max(found.output_low for found in limits.values())
+    high = min(found.output_high for found in limits.values())
+    vcmo = round((low + high) / 2 / 0.005) * 0.005
+    return vcmo, min(high - vcmo, vcmo - low) - swing
+
+
+# ----------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Switch:
+    role:    str
+    node:    str              # what sets its node voltage
+    volts:   float
+    model:   str
+    width:   float            # um
+    fingers: int
+    reason:  str = ""
+
+
+FINGER_MAX = 2.0              # um per finger
+GRID = 0.01                   # um of width per finger
+
+
+def _unit_ron(model, volts, corner=SWITCH_CORNER, folder=None):
+    try:
+        return tables.switch(model, corner, folder or tables.FOLDER).ron(volts, 1.0)
+    except tables.TableError as error:
+        raise SizingError(f"{model} switch at {volts:.3f} V, {corner}: {error}") from None
+
+
+def shape(width):
+    """Fingers of at most FINGER_MAX each, on the grid, rounded up; returns (width, fingers)."""
+    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = math.ceil(width / fingers / GRID - 1e-9) * GRID
+    finger = max(finger, 0.42)
+    return round(finger * fingers, 4), fingers
+
+
+def split_path(units, budget=None):
+    """Widths of switches in series whose resistances sum to the budget, least total width.
+
+    units: resistance of each at 1 um.  The least total width puts each
+    width in proportion to the square root of its unit resistance.
+    """
+    budget = budget or SWITCH_LIMIT / CS
+    roots = [math.sqrt(unit) for unit in units]
+    return [root * sum(roots) / budget for root in roots]
+
+
+# ----------------------------------------------------------------------
+# Capacitor bank and CMFB loads
+# ----------------------------------------------------------------------
+
+# Plate-to-vss capacitance of capbank per half at tt, from the extraction
+# named in doc/sizing.rst; tests/test_crosscheck_sizing.py holds these to
+# a fresh extraction.
+CAPBANK_SUM   = 43e-15        # Cint top plate, on the summing node
+CAPBANK_OUT   = 46e-15        # Cint bottom plate, on the output
+CAPBANK_CSOUT = 12e-15        # Cs top plate, on the summing node in phase 2
+
+# Cc and Cm of the SC CMFB: in phase 2 each output sees both, so together
+# they take the whole third of Cs, equally shared so that each cycle halves
+# the common-mode error held on Cc.
+CC = CMFB_SHARE_LIMIT / 2
+CM = CMFB_SHARE_LIMIT / 2
+
+
+# ----------------------------------------------------------------------
+# Switch plan
+# ----------------------------------------------------------------------
+
+# role: (node, series partner, path in which it carries Cs)
+ROLES = {
+    "input":     "vin",
+    "sample":    "vcmi",
+    "refp":      "vrefp",
+    "transfer":  "vcmi",
+    "refn":      "vrefn",
+    "reset_in":  "vcmi",
+    "reset_out": "vcmo",
+    "cmfb_vcmo": "vcmo",
+    "cmfb_bias": "vbref",
+    "cmfb_out":  "vout",
+    "cmfb_ctrl": "vbref",
+}
+PATHS = (("input", "sample"), ("refp", "transfer"), ("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
+
+# nfet_01v8 gives way to nfet_01v8_lvt only where it would need this much more width
+LVT_RATIO = 3.0
+DRAIN_SHARE = 0.5
+
+
+def node_volts(node, vcmi, vcmo, vbref):
+    return {"vin": INPUT_HIGH, "vcmi": vcmi, "vrefp": VREFP, "vrefn": VREFN,
+            "vcmo": vcmo, "vbref": vbref, "vout": vcmo + SWING}[node]
+
+
+def size_switches(vcmi, vcmo, vbref, folder):
+    """Every switch's model and width at ss -40 C and 1.62 V."""
+    volts = {role: node_volts(node, vcmi, vcmo, vbref) for role, node in ROLES.items()}
+    units = {role: _unit_ron("nfet_01v8", volts[role], folder=folder) for role in ROLES}
+    models = {role: "nfet_01v8" for role in ROLES}
+    reasons = {}
+    for role in ROLES:
+        lvt = _unit_ron("nfet_01v8_lvt", volts[role], folder=folder)
+        if units[role] > LVT_RATIO * lvt:
+            reasons[role] = (f"nfet_01v8 has {units[role] / 1000:.1f} kohm um at {volts[role]:.3f} V, "
+                             f"{units[role] / lvt:.1f} times nfet_01v8_lvt")
+            units[role], models[role] = lvt, "nfet_01v8_lvt"
+
+    widths = {}
+    for path in PATHS:
+        for role, width in zip(path, split_path([units[role] for role in path])):
+            widths[role] = width
+
+    # refn shares transfer's path; the reset switches take the whole budget alone
+    budget = SWITCH_LIMIT / CS
+    widths["refn"] = units["refn"] / (budget - units["transfer"] / widths["transfer"])
+    for role in ("reset_in", "reset_out"):
+        widths[role] = units[role] / budget
+
+    switches = {}
+    for role in ROLES:
+        width, fingers = shape(widths[role])
+        switches[role] = Switch(role, ROLES[role], volts[role], models[role], width, fingers,
+                                reasons.get(role, ""))
+    return switches
+
+
+def path_resistance(switches, path, corner, folder):
+    total = 0.0
+    for role in path:
+        switch = switches[role]
+        try:
+            table = tables.switch(switch.model, corner, folder)
+            total += table.ron(switch.volts, switch.width)
+        except tables.TableError as error:
+            raise SizingError(f"switch {role} at {corner}: {error}") from None
+    return total
+
+
+def switch_load(switches, roles, corner, folder):
+    """Capacitance that the named switches put on a node, off."""
+    total = 0.0
+    for role in roles:
+        switch = switches[role]
+        try:
+            total += tables.switch(switch.model, corner, folder).coff(switch.volts, switch.width)
+        except tables.TableError as error:
+            raise SizingError(f"switch {role} at {corner}: {error}") from None
+    return total
+
+
+# ----------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Ota:
+    current:  float           # tail
+    widths:   dict            # role: um
+    points:   dict            # corner: {role: Point}
+
+
+def build_ota(current, pair_gm_id, folder, widths=None, lengths=None):
+    """Widths at tt from each device's gm/ID, then every corner's operating points."""
+    currents = {"tail": current, "pair": current / 2, "pcascode": current / 2,
+                "ncascode": current / 2, "load": current / 2}
+    if widths is None:
+        widths = {}
+        for role, choice in CHOICES.items():
+            gm_id = pair_gm_id if role == "pair" else choice.gm_id
+            widths[role] = width_for(choice, currents[role], gm_id, folder)
+    lengths = lengths or {}
+    points = {corner.name: {role: point(CHOICES[role], widths[role], currents[role], corner.name, folder,
+                                        l_um=lengths.get(role))
+                            for role in CHOICES}
+              for corner in CORNERS}
+    return Ota(current, widths, points)
+
+
+def loads(ota, switches, corner, folder):
+    """Summing node and output capacitance of one half in phase 2."""
+    points = ota.points[corner]
+    junction = drain_junction(corner, folder)
+    summing = (points["pair"].cgg + CAPBANK_SUM + CAPBANK_CSOUT + WIRING
+               + switch_load(switches, ("transfer", "transfer", "sample", "reset_in"), corner, folder))
+    drains = sum(points[role].cgd + junction * ota.widths[role] for role in ("pcascode", "ncascode"))
+    output = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM + drains
+              + switch_load(switches, ("reset_out", "cmfb_out"), corner, folder))
+    return summing, output
+
+
+def drain_junction(corner, folder):
+    """Drain capacitance per um of a finger row, from the 1 um switch unit.
+
+    The unit owns its whole drain region; in a row each drain region serves
+    two fingers, so half the unit's off capacitance per um stands for it.
+    """
+    try:
+        return DRAIN_SHARE * tables.switch("nfet_01v8", corner, folder).coff(0.5, 1.0)
+    except tables.TableError as error:
+        raise SizingError(f"drain junction estimate at {corner}: {error}") from None
+
+
+def loop_at(ota, switches, corner, folder):
+    summing, output = loads(ota, switches, corner, folder)
+    rs = path_resistance(switches, ("refp", "transfer"), corner, folder)
+    return Loop(rs=rs, cs=CS, cp=summing, cint=CINT, cl=output, gm=ota.points[corner]["pair"].gm)
+
+
+def gain_db(points):
+    """Telescopic gain from the table's gm and gds: gm1 over the cascoded conductances."""
+    pair, pcascode, ncascode, load = (points[role] for role in ("pair", "pcascode", "ncascode", "load"))
+    up = pcascode.gds * pair.gds / (pcascode.gm + pcascode.gds)
+    down = ncascode.gds * load.gds / (ncascode.gm + ncascode.gmb + ncascode.gds)
+    return 20 * math.log10(pair.gm / (up + down))
+
+
+def end_points(ota, corner, folder, lengths=None):
+    """The points at a swing end, where each cascode keeps only 0.25 V across it."""
+    lengths = lengths or {}
+    points = dict(ota.points[corner])
+    for role in ("pcascode", "ncascode"):
+        found = points[role]
+        points[role] = point(CHOICES[role], found.w_um, found.current, corner, folder,
+                             l_um=lengths.get(role), vds=END_VDS)
+    return points
+
+
+def scaled(ota, factor):
+    """The same OTA at ``factor`` times the current: densities, and so voltages, stay."""
+    def grow(found):
+        return Point(found.w_um * factor, found.current * factor, found.vgs, found.vdsat,
+                     found.gm * factor, found.gds * factor, found.gmb * factor,
+                     found.cgg * factor, found.cgd * factor)
+    return Ota(ota.current * factor, {role: width * factor for role, width in ota.widths.items()},
+               {corner: {role: grow(found) for role, found in points.items()}
+                for corner, points in ota.points.items()})
+
+
+# ----------------------------------------------------------------------
+# Current
+# ----------------------------------------------------------------------
+
+REFERENCE_CURRENT = 10e-6     # the search scales one OTA drawn at this tail current
+
+# Bias generator branches besides the tail; IBIAS comes from the column
+# bias line and counts in the block's current as the plan asks.
+BIAS = {"ibias": 10e-6, "tail_reference": 2.5e-6, "ncascode_bias": 2.5e-6, "vbref_replica": 2.5e-6}
+
+CASCODE_GATE = 0.0            # PMOS cascode gates on vss, as in the planning study
+LOAD_MARGIN  = 0.05           # load Vds above its Vdsat, set by the NMOS cascode bias
+
+
+@dataclass
+class Candidate:
+    pair_gm_id: float
+    current:    float
+    ota:        Ota
+    loops:      dict
+    settling:   dict          # corner: {step: %}
+    slew:       dict          # corner: tail current by equation 6.2, margin included
+    gm_needed:  dict          # corner: equation 6.12
+
+
+def search(switches, folder):
+    """The least tail current whose settling estimate meets the row everywhere.
+
+    Every pair density is tried at every current of TAIL_CURRENTS; the
+    estimate is the slew-limited two-pole one, at every corner and crossing
+    and for both steps.  Returns (current, pair gm/ID), the density being
+    the one with the least worst error at that current.
+    """
+    currents = np.array(TAIL_CURRENTS)
+    worst = {}
+    for pair_gm_id in PAIR_GM_ID:
+        base = build_ota(REFERENCE_CURRENT, pair_gm_id, folder)
+        factors = currents / REFERENCE_CURRENT
+        errors = np.zeros(len(currents))
+        for corner in CORNERS:
+            points = base.points[corner.name]
+            junction = drain_junction(corner.name, folder)
+            fixed_sum = (CAPBANK_SUM + CAPBANK_CSOUT + WIRING
+                         + switch_load(switches, ("transfer", "transfer", "sample", "reset_in"), corner.name, folder))
+            fixed_out = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM
+                         + switch_load(switches, ("reset_out", "cmfb_out"), corner.name, folder))
+            drains = sum(points[role].cgd + junction * base.widths[role] for role in ("pcascode", "ncascode"))
+            loop = Loop(rs=path_resistance(switches, ("refp", "transfer"), corner.name, folder), cs=CS,
+                        cp=points["pair"].cgg * factors + fixed_sum, cint=CINT,
+                        cl=drains * factors + fixed_out, gm=points["pair"].gm * factors)
+            for step in STEPS:
+                errors = np.maximum(errors, settle(loop, step, currents))
+        worst[pair_gm_id] = errors
+
+    for index, current in enumerate(TAIL_CURRENTS):
+        options = sorted((errors[index], pair_gm_id) for pair_gm_id, errors in worst.items()
+                         if errors[index] <= SETTLING_LIMIT)
+        if options:
+            return current, options[0][1]
+    raise SizingError(f"no tail current up to {TAIL_CURRENTS[-1] * 1e6:.0f} uA with a pair gm/ID from "
+                      f"{PAIR_GM_ID[0]:g} to {PAIR_GM_ID[-1]:g} settles within {SETTLING_LIMIT:g} % everywhere")
+
+
+def with_margin(current):
+    """The reference's 1.4 times current margin, rounded up to 1 uA."""
+    return math.ceil(SLEW_MARGIN * current * 1e6 - 1e-6) * 1e-6
+
+
+def evaluate(current, pair_gm_id, switches, folder, ota=None):
+    """Loops, settling, slew and gm figures of one OTA at every corner."""
+    ota = ota or scaled(build_ota(REFERENCE_CURRENT, pair_gm_id, folder), current / REFERENCE_CURRENT)
+    loops, settling, slew, gm_needed = {}, {}, {}, {}
+    for corner in CORNERS:
+        loop = loop_at(ota, switches, corner.name, folder)
+        loops[corner.name] = loop
+        settling[corner.name] = {step: settle(loop, step, current) for step in STEPS}
+        slew[corner.name] = SLEW_MARGIN * slew_current(max(STEPS), loop.beta, CS, loop.cl, CINT)
+        gm_needed[corner.name] = gm_for_tau(loop.rs, CS, loop.cp, CINT, loop.cl)
+    return Candidate(pair_gm_id, current, ota, loops, settling, slew, gm_needed)
+
+
+# ----------------------------------------------------------------------
+# Reset and CMFB
+# ----------------------------------------------------------------------
+
+PHI1_HIGH = PHI2_HIGH
+
+
+@dataclass(frozen=True)
+class Reset:
+    tau:          float
+    needed:       float       # conduction time for RESET_RESIDUE
+    periods:      int         # between conversions
+    cmfb_periods: int         # power-up CMFB start
+    length:       int         # N_RST, the larger
+
+
+def reset_length(rs, rin, gm, cmfb_periods):
+    """DR17: tau = Cint ((Rs/2)(1 + gm Rin) + Rin); rst spans whole periods ending in a phase 1."""
+    tau = CINT * ((rs / 2) * (1 + gm * rin) + rin)
+    needed = tau * math.log(RESET_START / RESET_RESIDUE)
+    periods = max(1, math.ceil((needed - PHI1_HIGH) / PERIOD - 1e-9) + 1)
+    return Reset(tau, needed, periods, cmfb_periods, max(periods, cmfb_periods))
+
+
+def cmfb_periods(error, target=RESET_RESIDUE, cc=CC, cm=CM):
+    """Periods for the charge sharing of Cm with Cc to leave ``target`` of ``error``."""
+    if error <= target:
+        return 0
+    return math.ceil(math.log(error / target) / math.log((cc + cm) / cc) - 1e-9)
+
+
+# ----------------------------------------------------------------------
+# Whole flow
+# ----------------------------------------------------------------------
+
+@dataclass
+class Result:
+    switches:     dict
+    chosen:       Candidate
+    settling_only: tuple      # (least current that meets the row, pair gm/ID)
+    vcmi:         float
+    vcmo:         float
+    vbref:        dict        # corner: load gate voltage
+    edges:        dict        # corner: Edges
+    swing_room:   float
+    gain:         dict        # corner: (centre dB, end dB)
+    reset:        Reset
+    cmfb:         dict
+    faults:       dict
+    bias:         dict = field(default_factory=dict)
+
+    @property
+    def current(self):
+        return self.chosen.current + sum(self.bias.values())
+
+
+def common_modes(ota):
+    """VCMI, VCMO and every corner's edges; fails when an edge misses its margin."""
+    windows = {}
+    for corner in CORNERS:
+        points = ota.points[corner.name]
+        pair, tail, pcascode = points["pair"], points["tail"], points["pcascode"]
+        high = corner.vdd - pair.vgs - tail.vdsat - corner.margin
+        low = CASCODE_GATE + pcascode.vgs + pair.vdsat + corner.margin - pair.vgs
+        windows[corner.name] = (low, high)
+    vcmi = place_vcmi(windows)
+    found = {corner.name: edges(corner, vcmi, CASCODE_GATE, ota.points[corner.name], LOAD_MARGIN)
+             for corner in CORNERS}
+    for corner in CORNERS:
+        check_edges(corner, found[corner.name])
+    vcmo, room = place_vcmo(found)
+    return vcmi, vcmo, found, room
+
+
+def size(folder=None):
+    """The whole flow; raises SizingError on unusable tables or a missed limit."""
+    folder = folder or tables.FOLDER
+    vcmi, vcmo, vbref = 0.2, 0.55, 0.75
+    for _ in range(4):
+        switches = size_switches(vcmi, vcmo, vbref, folder)
+        settling_only = search(switches, folder)
+        candidate = evaluate(with_margin(settling_only[0]), settling_only[1], switches, folder)
+        new_vcmi, new_vcmo, found, room = common_modes(candidate.ota)
+        new_vbref = candidate.ota.points[SWITCH_CORNER]["load"].vgs
+        settled = (abs(new_vcmi - vcmi) < 1e-9 and abs(new_vcmo - vcmo) < 1e-9
+                   and abs(new_vbref - vbref) < 0.005)
+        vcmi, vcmo, vbref = new_vcmi, new_vcmo, new_vbref
+        if settled:
+            break
+    else:
+        raise SizingError("VCMI, VCMO and vbref did not settle in four passes")
+    ota = candidate.ota
+
+    # gain at the centre and at the swing ends
+    gain = {corner.name: (gain_db(ota.points[corner.name]), gain_db(end_points(ota, corner.name, folder)))
+            for corner in CORNERS}
+
+    # reset and CMFB
+    loads_vbref = {corner.name: ota.points[corner.name]["load"].vgs for corner in CORNERS}
+    start_error = max(abs(vcmo - value) for value in loads_vbref.values())
+    periods = cmfb_periods(start_error)
+    rs = tables.switch(switches["reset_out"].model, SWITCH_CORNER, folder).ron(switches["reset_out"].volts,
+                                                                               switches["reset_out"].width)
+    rin = tables.switch(switches["reset_in"].model, SWITCH_CORNER, folder).ron(switches["reset_in"].volts,
+                                                                               switches["reset_in"].width)
+    reset = reset_length(rs, rin, ota.points[SWITCH_CORNER]["pair"].gm, periods)
+
+    cmfb = {}
+    for corner in CORNERS:
+        points = ota.points[corner.name]
+        vcmfb = 2 * points["load"].cgg + WIRING + switch_load(switches, ("cmfb_ctrl", "cmfb_ctrl"), corner.name, folder)
+        share = 2 * (CC + CM) / (2 * (CC + CM) + vcmfb)
+        loop = candidate.loops[corner.name]
+        cmfb[corner.name] = {"vcmfb_f": vcmfb, "share": share,
+                             "speed": share * points["load"].gm / (loop.beta * points["pair"].gm)}
+    cmfb["periods_10pct"] = math.ceil(math.log(10) / math.log((CC + CM) / CC) - 1e-9)
+    cmfb["periods_1mv"] = periods
+    cmfb["start_error"] = start_error
+
+    # planted faults predicted
+    faults = {}
+    widths = dict(ota.widths)
+    widths["pair"] = ota.widths["pair"] / 4
+    quartered = build_ota(candidate.current, candidate.pair_gm_id, folder, widths=widths)
+    faults["pair_w_quartered"] = {corner.name: max(settle(loop_at(quartered, switches, corner.name, folder), step,
+                                                          candidate.current) for step in STEPS)
+                                  for corner in SIGNED}
+    short = {"pcascode": FAULT_CASCODE_L, "ncascode": FAULT_CASCODE_L}
+    shortened = build_ota(candidate.current, candidate.pair_gm_id, folder, widths=ota.widths, lengths=short)
+    faults["cascode_l_minimum"] = {corner.name: gain_db(end_points(shortened, corner.name, folder, short))
+                                   for corner in SIGNED}
+
+    return Result(switches, candidate, settling_only, vcmi, vcmo, loads_vbref, found, room, gain,
+                  reset, cmfb, faults, dict(BIAS))
+
+
+_result = None
+
+
+def result():
+    """The flow's result, computed once per process."""
+    global _result
+    if _result is None:
+        _result = size()
+    return _result
+
+
+def switch_sizes():
+    """(role, width in nm, fingers) of every nfet_01v8 switch, for the switch_n cells."""
+    found = []
+    for switch in result().switches.values():
+        if switch.model == "nfet_01v8":
+            found.append((switch.role, round(switch.width * 1000), switch.fingers))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+HEADER = ("..  Generated by 'make sizing' (python3 -m brasc.sizing) from the tables in\n"
+          "..  benches/tables; do not edit.\n")
+
+STUDY = {"tail_ua": 52, "supply_ua": 58, "pair": "24/0.35", "pcascode": "24/0.25", "ncascode": "10/0.25",
+         "load": "14/1", "tail": "112/1", "vcmi": 0.2}
+
+
+def _table(heads, rows):
+    """A reStructuredText simple table."""
+    cells = [list(heads)] + [[str(value) for value in row] for row in rows]
+    widths = [max(len(row[index]) for row in cells) for index in range(len(heads))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def _title(number, text):
+    heading = f"{number}. {text}"
+    return f"{heading}\n{'-' * len(heading)}\n"
+
+
+def fF(value):
+    return f"{value * 1e15:.1f}"
+
+
+def uA(value):
+    return f"{value * 1e6:.1f}"
