@@ -2,15 +2,19 @@
 # Makefile   Build every cell and run the sign-off
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CONFIGS := primitives
+CONFIGS := primitives integrator
 
 .PHONY: all views fresh rings datasheets tables test
 
-all: views
+all: views sizing
 
 # committed SPICE and LEF, and the GDS they come from
 views:
 	$(PYTHON) -m brasc.build --gds build/gds --views views
+
+# sizing report from the gm/ID and switch tables
+sizing:
+	$(PYTHON) -m brasc.sizing --report doc/sizing.rst
 
 # a second set of views for the [[rebuilt]] comparison
 fresh:

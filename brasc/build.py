@@ -6,7 +6,7 @@ import argparse
 import pathlib
 import sys
 
-from brasc.cells.switch import SWITCHES, switch_n
+from brasc.cells.switch import sizes as switch_sizes, switch_n
 from brasc.layout import gds
 from brasc.netlist import lef, spice
 from brasc.primitives.capmim import capmim_array
@@ -27,7 +27,7 @@ CELLS = {
     **{f"pnp_array_{size}": (pnp_array, size) for size in "sml"},
     **{f"capmim_array_{size}": (capmim_array, size) for size in "sml"},
     **{f"resstring_xhigh_{size}": (resstring, size) for size in "sml"},
-    **{f"switch_n_{size.role}": (switch_n, size) for size in SWITCHES},
+    **{f"switch_n_{size.role}": (switch_n, size) for size in switch_sizes()},
 }
 
 

@@ -602,11 +602,12 @@ def search(switches, folder):
     the one with the least worst error at that current.
     """
     currents = np.array(TAIL_CURRENTS)
-    worst = {}
+    factors = currents / REFERENCE_CURRENT
+
+    # one row per pair density and corner, one column per current
+    rows = {name: [] for name in ("rs", "cp", "cl", "gm")}
     for pair_gm_id in PAIR_GM_ID:
         base = build_ota(REFERENCE_CURRENT, pair_gm_id, folder)
-        factors = currents / REFERENCE_CURRENT
-        errors = np.zeros(len(currents))
         for corner in CORNERS:
             points = base.points[corner.name]
             junction = drain_junction(corner.name, folder)
@@ -615,12 +616,16 @@ def search(switches, folder):
             fixed_out = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM
                          + switch_load(switches, ("reset_out", "cmfb_out"), corner.name, folder))
             drains = sum(points[role].cgd + junction * base.widths[role] for role in ("pcascode", "ncascode"))
-            loop = Loop(rs=path_resistance(switches, ("refp", "transfer"), corner.name, folder), cs=CS,
-                        cp=points["pair"].cgg * factors + fixed_sum, cint=CINT,
-                        cl=drains * factors + fixed_out, gm=points["pair"].gm * factors)
-            for step in STEPS:
-                errors = np.maximum(errors, settle(loop, step, currents))
-        worst[pair_gm_id] = errors
+            rows["rs"].append(np.full(len(currents), path_resistance(switches, ("refp", "transfer"),
+                                                                    corner.name, folder)))
+            rows["cp"].append(points["pair"].cgg * factors + fixed_sum)
+            rows["cl"].append(drains * factors + fixed_out)
+            rows["gm"].append(points["pair"].gm * factors)
+    arrays = {name: np.array(values) for name, values in rows.items()}
+    loop = Loop(rs=arrays["rs"], cs=CS, cp=arrays["cp"], cint=CINT, cl=arrays["cl"], gm=arrays["gm"])
+    errors = np.maximum(*(settle(loop, step, currents[np.newaxis, :]) for step in STEPS))
+    errors = errors.reshape(len(PAIR_GM_ID), len(CORNERS), len(currents)).max(axis=1)
+    worst = dict(zip(PAIR_GM_ID, errors))
 
     for index, current in enumerate(TAIL_CURRENTS):
         options = sorted((errors[index], pair_gm_id) for pair_gm_id, errors in worst.items()
@@ -699,6 +704,7 @@ class Result:
     cmfb:         dict
     faults:       dict
     bias:         dict = field(default_factory=dict)
+    folder:       pathlib.Path = tables.FOLDER
 
     @property
     def current(self):
@@ -782,7 +788,7 @@ def size(folder=None):
                                    for corner in SIGNED}
 
     return Result(switches, candidate, settling_only, vcmi, vcmo, loads_vbref, found, room, gain,
-                  reset, cmfb, faults, dict(BIAS))
+                  reset, cmfb, faults, dict(BIAS), pathlib.Path(folder))
 
 
 _result = None
@@ -838,3 +844,190 @@ def fF(value):
 
 def uA(value):
     return f"{value * 1e6:.1f}"
+
+
+def report(found):
+    """doc/sizing.rst from one result."""
+    chosen, ota = found.chosen, found.chosen.ota
+    names = [corner.name for corner in CORNERS]
+    parts = [HEADER, "Sizing of the first integrator\n==============================\n"]
+
+    parts.append(_title(1, "Inputs"))
+    parts.append("The sizing starts from the capacitors, the clock and the loads below. Corners run "
+                 "at their own supply and temperature; ss_cold and ff_hot are the crossings at "
+                 "1.62 V.\n")
+    parts.append(_table(("Item", "Value"), [
+        ("Cs, Cint per half", f"{fF(CS)} fF, {fF(CINT)} fF"),
+        ("Next-stage Cs", f"{fF(CS2)} fF"),
+        ("Comparator input, wiring per node", f"{fF(COMPARATOR_INPUT)} fF, {fF(WIRING)} fF (allowances)"),
+        ("capbank plate to vss: sum, out, csout", f"{fF(CAPBANK_SUM)}, {fF(CAPBANK_OUT)}, {fF(CAPBANK_CSOUT)} fF"),
+        ("Cc, Cm of the CMFB", f"{fF(CC)} fF, {fF(CM)} fF"),
+        ("Period, settling window", f"{PERIOD * 1e9:g} ns, {WINDOW * 1e9:.1f} ns"),
+        ("Steps", ", ".join(f"{step:g} V" for step in STEPS) + " differential"),
+        ("DAC levels, input", f"{VREFN:g} V and {VREFP:g} V, {INPUT_CM:g} V plus or minus 0.2 V per side"),
+    ]) + "\n")
+
+    parts.append(_title(2, "Switches"))
+    parts.append(f"Each switch is sized at ss, -40 C, with its gate at 1.62 V and at its own node voltage, "
+                 f"so that the switches in series with Cs in one phase stay under "
+                 f"{SWITCH_LIMIT / CS / 1000:.2f} kohm, which times Cs is {SWITCH_LIMIT * 1e12:.0f} ps, "
+                 f"a quarter of T/10. "
+                 f"Two switches in series share the budget with widths in proportion to the square "
+                 f"root of their unit resistance, which gives the least total width. nfet_01v8_lvt "
+                 f"replaces nfet_01v8 only where nfet_01v8 would need more than {LVT_RATIO:g} times "
+                 f"its width, and the reason is given.\n")
+    rows = []
+    for switch in found.switches.values():
+        resistance = tables.switch(switch.model, SWITCH_CORNER, found.folder).ron(switch.volts, switch.width)
+        rows.append((switch.role, switch.node, f"{switch.volts:.3f}", switch.model, f"{switch.width:.2f}",
+                     switch.fingers, f"{resistance / 1000:.2f}", switch.reason or "-"))
+    parts.append(_table(("Role", "Node", "V", "Model", "W um", "Fingers", "R kohm", "Reason"), rows) + "\n")
+    parts.append("The series paths come out as follows at ss -40 C.\n")
+    rows = []
+    for path in PATHS:
+        total = path_resistance(found.switches, path, SWITCH_CORNER, found.folder)
+        rows.append((" + ".join(path), f"{total / 1000:.2f}", f"{total * CS * 1e12:.0f}"))
+    for role in ("refn", "reset_in", "reset_out"):
+        partner = ("refn", "transfer") if role == "refn" else (role,)
+        total = path_resistance(found.switches, partner, SWITCH_CORNER, found.folder)
+        rows.append((" + ".join(partner), f"{total / 1000:.2f}", f"{total * CS * 1e12:.0f}"))
+    parts.append(_table(("Path", "R kohm", "R Cs ps"), rows) + "\n")
+
+    parts.append(_title(3, "Feedback factor and loop time constant"))
+    parts.append("In phase 2 the summing node carries the pair's gate, the capbank plates, the off "
+                 "switches and wiring; the output carries the next stage, the comparator, Cc and Cm, "
+                 "the cascode drains and the capbank output plate. The loop time constant is "
+                 "equation 6.10 of the reference with the summing node kept in beta, and the gm for "
+                 "tau at T/10 is equation 6.12 in the same form.\n")
+    rows = []
+    for name in names:
+        loop = chosen.loops[name]
+        tau = loop_tau(loop)
+        rows.append((name, fF(loop.cp), fF(loop.cl), f"{loop.beta:.3f}", f"{loop.rs / 1000:.2f}",
+                     f"{loop.gm * 1e6:.0f}", f"{chosen.gm_needed[name] * 1e6:.0f}", f"{tau * 1e9:.3f}",
+                     "yes" if tau <= TAU_LIMIT else "no"))
+    parts.append(_table(("Corner", "Csum fF", "Cout fF", "beta", "Rs kohm", "gm uS", "gm 6.12 uS",
+                         "tau ns", "under T/10"), rows) + "\n")
+
+    parts.append(_title(4, "Tail current"))
+    least, density = found.settling_only
+    parts.append(f"Condition 5.29 does not hold here, so the settling estimate is the two-pole form of "
+                 f"equations 5.25 to 5.28, with the right-half-plane zero of the path through Cint. "
+                 f"The half circuit is integrated over the {WINDOW * 1e9:.1f} ns window with the OTA "
+                 f"current held to half the tail current, so slewing is in the estimate. The least "
+                 f"tail current at which both steps settle within {SETTLING_LIMIT:g} % at every corner "
+                 f"and crossing is {uA(least)} uA, with the pair at gm/ID {density:g}. The reference's "
+                 f"1.4 times current margin makes the tail {uA(chosen.current)} uA.\n")
+    parts.append("Equation 6.2 asks the output to slew the whole step over beta within the window, "
+                 "which assumes switches of no resistance. Section 5.4 of the reference calls that "
+                 "much worse than simulated; the table gives it with its 1.4 margin against the "
+                 "chosen tail.\n")
+    rows = [(name, uA(chosen.slew[name]), uA(chosen.current),
+             "met" if chosen.current >= chosen.slew[name] else "not met") for name in names]
+    parts.append(_table(("Corner", "Eq. 6.2 x 1.4 uA", "Tail uA", "Condition"), rows) + "\n")
+
+    parts.append(_title(5, "Devices"))
+    parts.append("Widths come from the gm/ID tables at tt at each device's length and density. "
+                 "The cascodes run at a lower density than the pair. Every corner reads the same "
+                 "width and current back from its own table.\n")
+    rows = []
+    for role, choice in CHOICES.items():
+        gm_id = chosen.pair_gm_id if role == "pair" else choice.gm_id
+        current = chosen.current if role == "tail" else chosen.current / 2
+        rows.append((role, choice.model, f"{ota.widths[role]:.2f}", f"{choice.l_um:g}", f"{gm_id:g}",
+                     uA(current)))
+    parts.append(_table(("Device", "Model", "W um", "L um", "gm/ID tt", "I uA"), rows) + "\n")
+    parts.append("Source-gate voltage and saturation voltage at every corner, in volts.\n")
+    rows = [(role,) + tuple(f"{ota.points[name][role].vgs:.3f} / {ota.points[name][role].vdsat:.3f}"
+                            for name in names) for role in CHOICES]
+    parts.append(_table(("Device",) + tuple(names), rows) + "\n")
+
+    parts.append(_title(6, "Common modes"))
+    parts.append(f"The tail edge is VDD - VCMI - |Vgs,pair| - Vdsat,tail and the pair edge is "
+                 f"Vsd,pair - Vdsat,pair, with the PMOS cascode gates at {CASCODE_GATE:g} V. Each "
+                 f"must leave 0.1 V at tt, ss and ff and 0.05 V at the crossings. VCMI sits in the "
+                 f"middle of the window that all corners leave: {found.vcmi:.3f} V. The output limits "
+                 f"keep both cascodes saturated, the load {LOAD_MARGIN:g} V above its Vdsat. VCMO "
+                 f"centres the widest symmetric swing: {found.vcmo:.3f} V, which leaves "
+                 f"{found.swing_room * 1000:.0f} mV beyond plus or minus {SWING:g} V at the worst corner.\n")
+    rows = [(name, f"{found.edges[name].tail:.3f}", f"{found.edges[name].pair:.3f}",
+             f"{corner.margin:g}", f"{found.edges[name].output_low:.3f}", f"{found.edges[name].output_high:.3f}")
+            for name, corner in zip(names, CORNERS)]
+    parts.append(_table(("Corner", "Tail edge V", "Pair edge V", "Least V", "Output low V",
+                         "Output high V"), rows) + "\n")
+
+    parts.append(_title(7, "Settling and gain"))
+    parts.append("Settling error at the end of the window for both steps, and the telescopic gain "
+                 "gm1 over the cascoded output conductance, at the centre and at a swing end where "
+                 f"each cascode keeps {END_VDS:g} V. The gain row is 46 dB.\n")
+    rows = [(name,) + tuple(f"{chosen.settling[name][step]:.2f}" for step in STEPS)
+            + tuple(f"{value:.1f}" for value in found.gain[name]) for name in names]
+    parts.append(_table(("Corner",) + tuple(f"{step:g} V step %" for step in STEPS)
+                        + ("Gain centre dB", "Gain end dB"), rows) + "\n")
+
+    parts.append(_title(8, "Reset"))
+    reset = found.reset
+    parts.append(f"The loop opposes the discharge of Cint, which decays with tau = Cint ((Rs/2)(1 + gm Rin) "
+                 f"+ Rin) at ss -40 C (DR17), Rs being the output short and Rin the input reset switch: "
+                 f"{reset.tau * 1e9:.2f} ns. A 0.3 V start falls to 1 mV in {reset.needed * 1e9:.1f} ns "
+                 f"of conduction, {reset.periods} periods between conversions. After power-up the CMFB "
+                 f"must also charge Cc to {found.cmfb['start_error'] * 1000:.0f} mV from nothing, "
+                 f"{reset.cmfb_periods} periods to 1 mV. rst therefore spans {reset.length} periods, "
+                 f"rising at the start of a phase 1 and falling at the end of one.\n")
+
+    parts.append(_title(9, "Switched-capacitor CMFB"))
+    parts.append(f"Cc and Cm are {fF(CC)} fF each, so in phase 2 each output carries {fF(CC + CM)} fF, "
+                 f"a third of Cs. Each period halves the common-mode error held on Cc: "
+                 f"{found.cmfb['periods_10pct']} periods to 10 % and {found.cmfb['periods_1mv']} to 1 mV "
+                 f"from the power-up error. The common-mode loop must not be much faster than the "
+                 f"differential one; the ratio below is the share of the output common mode reaching "
+                 f"vcmfb times the load gm, over beta times the pair gm.\n")
+    rows = [(name, fF(found.cmfb[name]["vcmfb_f"]), f"{found.cmfb[name]['share']:.3f}",
+             f"{found.cmfb[name]['speed']:.2f}") for name in names]
+    parts.append(_table(("Corner", "vcmfb fF", "Share", "Speed ratio"), rows) + "\n")
+
+    parts.append(_title(10, "Planted faults"))
+    parts.append("Two faults of section 8 of the plan change sizes the design's margin could hide. "
+                 "The predictions below are for the signed-off corners.\n")
+    rows = [("pair W quartered, settling %",) + tuple(f"{found.faults['pair_w_quartered'][c.name]:.2f}" for c in SIGNED),
+            ("cascode L 0.15 um, end gain dB",) + tuple(f"{found.faults['cascode_l_minimum'][c.name]:.1f}" for c in SIGNED)]
+    parts.append(_table(("Fault",) + tuple(corner.name for corner in SIGNED), rows) + "\n")
+
+    parts.append(_title(11, "Current"))
+    parts.append("The block's current is the tail and the bias branches; IBIAS is counted as the "
+                 "plan asks.\n")
+    rows = [("tail", uA(chosen.current))] + [(name, uA(value)) for name, value in found.bias.items()]
+    rows.append(("total", uA(found.current)))
+    parts.append(_table(("Branch", "uA"), rows) + "\n")
+    parts.append(f"The aim of 40 uA or less is not met: {uA(found.current)} uA. The planning study drew "
+                 f"{STUDY['supply_ua']} uA with a {STUDY['tail_ua']} uA tail ({STUDY['tail']}), a "
+                 f"{STUDY['pair']} pair, {STUDY['pcascode']} PMOS and {STUDY['ncascode']} NMOS cascodes "
+                 f"and {STUDY['load']} loads, on ideal capacitors. Here the least current that meets the "
+                 f"row is {uA(least)} uA of tail; the capbank plates, the next stage and the CMFB load "
+                 f"the loop, and the 1.4 margin follows the reference.\n")
+    return "\n".join(parts)
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m brasc.sizing")
+    parser.add_argument("--tables", default=str(tables.FOLDER), help="folder of the gm/ID and switch tables")
+    parser.add_argument("--report", default=str(REPORT), help="reStructuredText report to write")
+    options = parser.parse_args(argv)
+    try:
+        found = size(pathlib.Path(options.tables))
+        text = report(found)
+    except (SizingError, tables.TableError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(options.report).write_text(text)
+    print(f"sizing: tail {uA(found.chosen.current)} uA, total {uA(found.current)} uA, "
+          f"VCMI {found.vcmi:.3f} V, VCMO {found.vcmo:.3f} V; wrote {options.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
 # test_crosscheck_switch.py   Extracted switch charging Cs against R times C
 # ----------------------------------------------------------------------
-"""The reference switch, extracted by Magic, charges a 30 fF Cs at ss and
+"""The refp switch, extracted by Magic, charges a 30 fF Cs at ss and
 -40 C with its gate at 1.62 V: d sits on an ideal source at V0 = 0.6 V and
 s starts 50 mV below it.  The time to cover 63.2 % of the step is held
 within 20 % of R times C.
 
-R is the on-resistance at V0 for the switch's width.  C is Cs plus the
+R is the sizing's on-resistance at V0 for the switch's width, from the
+switch table at ss -40 C.  C is Cs plus the
 switch's own capacitance on s, wiring and devices together, taken from the
 imaginary part of the s-node admittance at 10 MHz with d held at V0.
 
@@ -17,10 +18,10 @@ time comes out below R times C.
 import pytest
 
 from benches import pairs
-from brasc import build
+from brasc import build, sizing, tables
 from tests import spice_run
 
-CELL   = "switch_n_reference"
+CELL   = "switch_n_refp"
 MODEL  = "nfet_01v8"
 CORNER = "ss"
 TEMP   = -40
@@ -123,14 +124,13 @@ def measured(extracted, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def ron(measured):
-    """On-resistance at V0 in ohm for R times C.
+def ron():
+    """The sizing's on-resistance at V0 in ohm, for R times C."""
+    return tables.switch(MODEL, sizing.SWITCH_CORNER).ron(V0, build.make(CELL).parameter("w_um"))
 
-    This is the DC run of the extracted switch at the same bias.  Once
-    brasc.tables is in, the line below becomes
-    ``return tables.switch(MODEL, "ss_cold").ron(V0, build.make(CELL).parameter("w_um"))``.
-    """
-    return measured["ron"]
+
+def test_table_resistance_matches_the_extracted_dc_run(measured, ron):
+    assert relative_gap(measured["ron"], ron) <= 0.05
 
 
 def test_tau_within_20_percent_of_r_times_c(measured, ron):
@@ -147,9 +147,12 @@ def test_s_node_capacitance_holds_the_extracted_wiring(measured, extracted):
     assert wiring["s"] < measured["cnode"] < CS
 
 
-def test_the_reference_switch_is_4_um():
+def test_the_refp_switch_has_the_sized_width():
     cell = build.make(CELL)
-    assert (cell.parameter("w_um"), cell.parameter("fingers"), cell.parameter("l_um")) == (4.0, 4, 0.15)
+    switch = sizing.result().switches["refp"]
+    assert switch.volts == V0
+    assert (cell.parameter("w_um"), cell.parameter("fingers"), cell.parameter("l_um")) == \
+        (switch.width, switch.fingers, 0.15)
     assert {device.model for device in cell.devices} == {MODEL}
 
 

@@ -14,7 +14,8 @@ from brasc.layout import gds, sky130
 from brasc.layout.shapes import CellError
 from brasc.netlist import spice
 
-NAMES = [f"switch_n_{size.role}" for size in switch.SWITCHES]
+SIZES = switch.sizes()
+NAMES = [f"switch_n_{size.role}" for size in SIZES]
 SPREAD = [SwitchSize("one", 420, 1), SwitchSize("two", 1000, 2), SwitchSize("five", 5000, 5),
           SwitchSize("eight", 16000, 8), SwitchSize("long", 2000, 2, 300)]
 
@@ -30,7 +31,7 @@ def _rail_vias(cell, net):
 # Devices
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("size", SPREAD + list(switch.SWITCHES), ids=lambda size: f"{size.role}")
+@pytest.mark.parametrize("size", SPREAD + list(SIZES), ids=lambda size: f"{size.role}")
 def test_fingers_split_the_width_evenly(size):
     cell = switch_n(size)
     assert len(cell.devices) == size.fingers
@@ -109,7 +110,10 @@ def test_ring_on_vss_around_the_row():
 def test_parameters_and_name():
     cell = switch_n(SwitchSize("transfer", 3000, 3))
     assert cell.name == "switch_n_transfer"
-    assert dict(cell.parameters) == {"w_um": 3.0, "fingers": 3, "finger_w_um": 1.0, "l_um": 0.15, "role": "transfer"}
+    assert dict(cell.parameters) == {"w_um": 3.0, "fingers": 3, "finger_w_um": 1.0, "l_um": 0.15,
+                                     "role": "transfer", "roles": "transfer"}
+    shared = switch_n(SwitchSize("sample", 420, 1, roles=("sample", "refn")))
+    assert shared.parameter("roles") == "sample refn"
 
 
 def test_a_1_um_switch_is_a_few_um_each_way():
@@ -142,17 +146,26 @@ def test_bad_sizes_are_refused(size, words):
 
 
 # ----------------------------------------------------------------------
-# Provisional list
+# Sizes from the sizing
 # ----------------------------------------------------------------------
 
-def test_every_listed_switch_is_built_once():
-    roles = [size.role for size in switch.SWITCHES]
-    assert len(roles) == len(set(roles))
+def test_every_sized_width_is_built_once():
+    widths = [(size.width, size.fingers) for size in SIZES]
+    assert len(widths) == len(set(widths))
     assert [name for name in build.CELLS if name.startswith("switch_n_")] == NAMES
-    for size in switch.SWITCHES:
+    for size in SIZES:
         assert build.CELLS[f"switch_n_{size.role}"] == (switch_n, size)
+
+
+def test_every_nfet_01v8_role_has_a_cell():
+    from brasc import sizing
+
+    served = {role for size in SIZES for role in size.roles}
+    assert served == {role for role, *_ in sizing.switch_sizes()}
+    for role, width, fingers in sizing.switch_sizes():
+        assert any(role in size.roles and (size.width, size.fingers) == (width, fingers) for size in SIZES)
 
 
 def test_sizes_are_frozen():
     with pytest.raises(dataclasses.FrozenInstanceError):
-        switch.SWITCHES[0].width = 1
+        SIZES[0].width = 1

@@ -20,22 +20,22 @@ PORTS = ("d", "s", "g", "vss")
 
 @dataclass(frozen=True)
 class SwitchSize:
-    role:    str        # "input", "reference", "sample", "transfer", "reset", "cmfb"
+    role:    str        # the first role of brasc.sizing at this width
     width:   int        # total W, nm
     fingers: int
     length:  int = 150  # nm
+    roles:   tuple = () # every role the cell serves
 
 
-# Provisional widths until brasc/sizing.py gives them from the on-resistance
-# at each switch's node voltage.
-SWITCHES = (
-    SwitchSize("input",     2000, 2),
-    SwitchSize("reference", 4000, 4),
-    SwitchSize("sample",    1000, 1),
-    SwitchSize("transfer",  3000, 3),
-    SwitchSize("reset",      840, 1),
-    SwitchSize("cmfb",      6000, 6),
-)
+def sizes():
+    """One cell for each distinct nfet_01v8 width of the sizing, named by its first role."""
+    from brasc import sizing
+
+    found = {}
+    for role, width, fingers in sizing.switch_sizes():
+        found.setdefault((width, fingers), []).append(role)
+    return tuple(SwitchSize(roles[0], width, fingers, roles=tuple(roles))
+                 for (width, fingers), roles in found.items())
 
 
 def finger_width(size):
@@ -75,6 +75,7 @@ def switch_n(size):
     drawing.pin("g", rails["g"], "input")
     drawing.pin("vss", ring["bottom"], "inout", "ground")
     for key, value in (("w_um", size.width / 1000), ("fingers", size.fingers),
-                       ("finger_w_um", width / 1000), ("l_um", size.length / 1000), ("role", size.role)):
+                       ("finger_w_um", width / 1000), ("l_um", size.length / 1000), ("role", size.role),
+                       ("roles", " ".join(size.roles or (size.role,)))):
         drawing.parameter(key, value)
     return drawing.cell()
