@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := primitives integrator
 
-.PHONY: all views fresh rings datasheets tables test
+.PHONY: all views sizing fresh rings datasheets tables test
 
 all: views sizing
 
