@@ -6,6 +6,7 @@ import argparse
 import pathlib
 import sys
 
+from brasc.cells.capbank import capbank
 from brasc.layout import gds
 from brasc.netlist import lef, spice
 from brasc.primitives.capmim import capmim_array
@@ -26,6 +27,7 @@ CELLS = {
     **{f"pnp_array_{size}": (pnp_array, size) for size in "sml"},
     **{f"capmim_array_{size}": (capmim_array, size) for size in "sml"},
     **{f"resstring_xhigh_{size}": (resstring, size) for size in "sml"},
+    "capbank": (capbank, "trimmed"),
 }
 
 

@@ -73,16 +73,17 @@ def bench(path, corner, cells, folder, seed=None, control=()):
     return run(deck, folder, pathlib.Path(path).stem)
 
 
-def extract(cells, views):
+def extract(cells, views, config="signoff/primitives.toml"):
     """Fresh GDS of the cells, extracted by Magic through signoff; returns the netlist paths.
 
-    The views go to ``views`` so the committed and rebuilt views stay untouched.
+    The views go to ``views`` so the committed and rebuilt views stay untouched;
+    ``config`` is the sign-off configuration that lists the cells.
     """
     if shutil.which("signoff") is None:
         raise SpiceError("the signoff command is not on the PATH")
     subprocess.run([sys.executable, "-m", "brasc.build", *cells, "--gds", "build/gds", "--views", str(views)],
                    cwd=ROOT, check=True, capture_output=True, timeout=120)
-    result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *cells],
+    result = subprocess.run(["signoff", "extract", config, *cells],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     if result.returncode != 0:
         raise SpiceError(f"signoff extract failed:\n{result.stdout}{result.stderr}")

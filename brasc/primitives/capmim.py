@@ -13,6 +13,11 @@ through the outer shield only where its own track lies behind it, so no
 track runs over or beside a plate of another capacitor.  Top tracks leave
 west to met2 buses and bottom tracks east to met4 buses, each crossing the
 other buses with the mesh between them.
+
+The Release 1 arrays run every slot track across the whole array.  A size
+with a Trim ends each track just past its farthest stub instead, and may
+set the track's space to its shields; the integrator's capbank is drawn
+that way, under its own name and nets, by draw_array.
 """
 
 import itertools
@@ -44,14 +49,11 @@ FENCE_SPACE = max(R("capm.2b_a"), R("capm.11") - PLATE_SIDE) + 60
 COLUMN_FENCE = 400
 
 # lines of a row gap, upward from its fence's lower edge: outer shield,
-# lower slot, centre shield, upper slot, outer shield
 # lower slot, centre shield, upper slot, outer shield; each line holds a
 # via3 with m4.3 or a via2 with via2.4
 LINE  = 340
 SPACE = R("m4.2")
-LINES = {name: (index * (LINE + SPACE), index * (LINE + SPACE) + LINE)
-         for index, name in enumerate(("outer_low", "slot_low", "centre", "slot_high", "outer_high"))}
-ROW_FENCE = 5 * LINE + 4 * SPACE
+GAP_LINES = ("outer_low", "slot_low", "centre", "slot_high", "outer_high")
 
 # stubs: top in met4 west of the unit centre, bottom in met2 east of it
 TOP_STUB    = 400
@@ -82,11 +84,19 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Trim:
+    overhang: int           # slot track past its farthest stub
+    space:    int           # slot track to each of its shields
+
+
+@dataclass(frozen=True)
 class ArraySize:
     name:       str
     pattern:    tuple       # core rows, top row first; DUMMY marks an inner dummy
     capacitors: tuple
     ratio:      str
+    ports:      tuple = ()      # pin order; empty: each top and bottom in turn, then vss
+    trim:       Trim  = None    # None: every slot track spans the array
 
 
 # A row gap has one slot for the row below it and one for the row above, so
@@ -131,10 +141,18 @@ def centroid(size, letter):
     return (sum(x for x, _ in places) / len(places) - x0, sum(y for _, y in places) / len(places) - y0)
 
 
+def gap_lines(size):
+    """Lines of a row gap upward from its fence's lower edge, {name: (low, high)}, and its height."""
+    space = size.trim.space if size.trim else SPACE
+    lines = {name: (index * (LINE + space), index * (LINE + space) + LINE)
+             for index, name in enumerate(GAP_LINES)}
+    return lines, len(GAP_LINES) * LINE + (len(GAP_LINES) - 1) * space
+
+
 def pitches(size):
     """Column and row pitch in nm."""
     column = UNIT_W + 2 * PLATE_SIDE + 2 * FENCE_SPACE + COLUMN_FENCE
-    row = UNIT_L + 2 * PLATE_END + 2 * FENCE_SPACE + ROW_FENCE
+    row = UNIT_L + 2 * PLATE_END + 2 * FENCE_SPACE + gap_lines(size)[1]
     return column, row
 
 
@@ -142,7 +160,7 @@ def pitches(size):
 # Routing plan
 # ----------------------------------------------------------------------
 
-def routing(size):
+def routing(size, cell=None):
     """Direction of each core row's capacitors and the net of each gap slot.
 
     Rows are numbered in the full grid, top dummy row 0; gap k lies between
@@ -150,13 +168,14 @@ def routing(size):
     {(gap, "slot_low" or "slot_high"): letter}).  Of all legal plans the
     one with fewest tracks is taken, the first found on a tie.
     """
+    cell = cell or f"capmim_array_{size.name}"
     rows = grid(size)
     letters = [capacitor.letter for capacitor in size.capacitors]
     choices = []
     for index, text in enumerate(rows):
         present = [letter for letter in letters if letter in text]
         if len(present) > 2:
-            raise CellError(f"capmim_array_{size.name}: row {index} holds {len(present)} capacitors; "
+            raise CellError(f"{cell}: row {index} holds {len(present)} capacitors; "
                             f"a row gap serves two at most")
         if not present:
             choices.append([{}])
@@ -182,7 +201,7 @@ def routing(size):
                           for letter, direction in chosen.items()}
             best = (directions, slots)
     if best is None:
-        raise CellError(f"capmim_array_{size.name}: no plan keeps one net per gap")
+        raise CellError(f"{cell}: no plan keeps one net per gap")
     return best
 
 
@@ -262,12 +281,17 @@ def _stack(drawing, x, y):
 # ----------------------------------------------------------------------
 
 def capmim_array(size_name):
-    size = SIZES[size_name]
+    return draw_array(f"capmim_array_{size_name}", SIZES[size_name])
+
+
+def draw_array(name, size):
+    """The array of one ArraySize as a cell of the given name."""
     rows = grid(size)
     nets = {capacitor.letter: capacitor for capacitor in size.capacitors}
-    directions, slots = routing(size)
+    directions, slots = routing(size, name)
     column_pitch, row_pitch = pitches(size)
-    drawing = Drawing(f"capmim_array_{size_name}")
+    lines, row_fence = gap_lines(size)
+    drawing = Drawing(name)
 
     count_rows, count_columns = len(rows), len(rows[0])
     middle_row = (count_rows - 1) / 2
@@ -280,7 +304,7 @@ def capmim_array(size_name):
         return capm_origin(gap + 1, 0)[1] + UNIT_L + PLATE_END + FENCE_SPACE
 
     def line(gap, name):
-        low, high = LINES[name]
+        low, high = lines[name]
         return fence_bottom(gap) + low, fence_bottom(gap) + high
 
     # array span in x, the outer column strips of the mesh included
@@ -305,6 +329,7 @@ def capmim_array(size_name):
     # ---- units ----------------------------------------------------------
     counts = {}
     shield_cuts = {}            # (gap, line, layer) -> x intervals cut for stubs
+    stubs = {}                  # (gap, slot) -> east edge of each top stub, west edge of each bottom stub
     for row, text in enumerate(rows):
         for column, letter in enumerate(text):
             x0, y0 = capm_origin(row, column)
@@ -357,6 +382,7 @@ def capmim_array(size_name):
             if active:
                 shield_cuts.setdefault((gap, outer, "met4"), []).append((tx0 - SPACE, tx1 + SPACE))
                 shield_cuts.setdefault((gap, outer, "met2"), []).append((bx0 - SPACE, bx1 + SPACE))
+                stubs.setdefault((gap, slot), []).append((tx1, bx0))
 
     # ---- mesh -------------------------------------------------------------
     # junctions of each track with its bus, and the notches they cut
@@ -369,12 +395,12 @@ def capmim_array(size_name):
     notches = {}
     for gap, slot, _, x, y, _ in junctions:
         box_y = (fence_bottom(gap), y + NOTCH // 2) if slot == "slot_low" else \
-                (y - NOTCH // 2, fence_bottom(gap) + ROW_FENCE)
+                (y - NOTCH // 2, fence_bottom(gap) + row_fence)
         notches.setdefault(gap, []).append((x - NOTCH // 2, box_y[0], x + NOTCH // 2, box_y[1]))
 
     # row strips through both bus regions, and the outer strips north and south
     for gap in range(count_rows - 1):
-        _notched_strip(drawing, far_west, fence_bottom(gap), far_east, fence_bottom(gap) + ROW_FENCE,
+        _notched_strip(drawing, far_west, fence_bottom(gap), far_east, fence_bottom(gap) + row_fence,
                        notches.get(gap, []))
     drawing.add("met3", far_west, north, far_east, north + COLUMN_FENCE)
     drawing.add("met3", far_west, south - COLUMN_FENCE, far_east, south)
@@ -406,8 +432,12 @@ def capmim_array(size_name):
                 continue
             y0, y1 = line(gap, slot)
             top, bottom = nets[letter].top, nets[letter].bottom
-            drawing.add("met4", top_bus[top][0], y0, east, y1)
-            drawing.add("met2", west, y0, bottom_bus[bottom][1], y1)
+            top_end, bottom_end = east, west
+            if size.trim:
+                top_end = max(x for x, _ in stubs[(gap, slot)]) + size.trim.overhang
+                bottom_end = min(x for _, x in stubs[(gap, slot)]) - size.trim.overhang
+            drawing.add("met4", top_bus[top][0], y0, top_end, y1)
+            drawing.add("met2", bottom_end, y0, bottom_bus[bottom][1], y1)
 
     # ---- buses --------------------------------------------------------------
     buses = {}
@@ -424,7 +454,7 @@ def capmim_array(size_name):
         for x0 in sorted(set(edges)):
             drawing.add(layer, x0, south - COLUMN_FENCE, x0 + BUS_SHIELD, north + COLUMN_FENCE)
             for gap in range(count_rows - 1):
-                _cut(drawing, via, x0 + BUS_SHIELD // 2, fence_bottom(gap) + ROW_FENCE // 2)
+                _cut(drawing, via, x0 + BUS_SHIELD // 2, fence_bottom(gap) + row_fence // 2)
 
     # ---- ring ---------------------------------------------------------------
     inner = grow(drawing.bbox(), RING_CLEARANCE)
@@ -442,10 +472,14 @@ def capmim_array(size_name):
             via1(drawing, x, y_middle)
 
     # ---- ports --------------------------------------------------------------
-    for capacitor in size.capacitors:
-        drawing.pin(capacitor.top, buses[capacitor.top])
-        drawing.pin(capacitor.bottom, buses[capacitor.bottom])
-    drawing.pin(VSS, ring["bottom"], "inout", "ground")
+    order = size.ports or tuple(net for c in size.capacitors for net in (c.top, c.bottom)) + (VSS,)
+    if sorted(order) != sorted(list(buses) + [VSS]):
+        raise CellError(f"{drawing.name}: ports {' '.join(order)} are not the array's nets")
+    for net in order:
+        if net == VSS:
+            drawing.pin(VSS, ring["bottom"], "inout", "ground")
+        else:
+            drawing.pin(net, buses[net])
 
     units = {capacitor.letter: sum(text.count(capacitor.letter) for text in size.pattern)
              for capacitor in size.capacitors}
