@@ -76,7 +76,7 @@ def bench(path, corner, cells, folder, seed=None, control=()):
 def extract(cells, views, config="signoff/primitives.toml"):
     """Fresh GDS of the cells, extracted by Magic through signoff; returns the netlist paths.
 
-    The views go to ``views`` so the committed and rebuilt views stay untouched;
+    The views go to ``views`` so the committed and rebuilt views stay untouched.
     ``config`` is the sign-off configuration that lists the cells.
     """
     if shutil.which("signoff") is None:

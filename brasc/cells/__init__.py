@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------
-# __init__.py   Integrator and buffer cells built from the primitives
+# __init__.py   Integrator cells built from the primitives
 # ----------------------------------------------------------------------
