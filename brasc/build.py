@@ -6,6 +6,7 @@ import argparse
 import pathlib
 import sys
 
+from brasc.cells.capbank import capbank
 from brasc.cells.switch import sizes as switch_sizes, switch_n
 from brasc.layout import gds
 from brasc.netlist import lef, spice
@@ -28,6 +29,7 @@ CELLS = {
     **{f"capmim_array_{size}": (capmim_array, size) for size in "sml"},
     **{f"resstring_xhigh_{size}": (resstring, size) for size in "sml"},
     **{f"switch_n_{size.role}": (switch_n, size) for size in switch_sizes()},
+    "capbank": (capbank, "trimmed"),
 }
 
 

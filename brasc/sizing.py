@@ -380,12 +380,12 @@ def split_path(units, budget=None):
 # Capacitor bank and CMFB loads
 # ----------------------------------------------------------------------
 
-# Plate-to-vss capacitance of capbank per half at tt, from the extraction
-# named in doc/sizing.rst; tests/test_crosscheck_sizing.py holds these to
-# a fresh extraction.
-CAPBANK_SUM   = 43e-15        # Cint top plate, on the summing node
-CAPBANK_OUT   = 46e-15        # Cint bottom plate, on the output
-CAPBANK_CSOUT = 12e-15        # Cs top plate, on the summing node in phase 2
+# Plate-to-vss capacitance of capbank, the larger half, from its extraction
+# by 'signoff extract signoff/integrator.toml capbank'; the committed copy in
+# tests/cases/capbank_extracted.spice holds these in tests/test_sizing_capbank.py.
+CAPBANK_SUM   = 33.6e-15      # Cint top plate, on the summing node
+CAPBANK_OUT   = 36.3e-15      # Cint bottom plate, on the output
+CAPBANK_CSOUT = 7.5e-15       # Cs top plate, on the summing node in phase 2
 
 # Cc and Cm of the SC CMFB: in phase 2 each output sees both, so together
 # they take the whole third of Cs, equally shared so that each cycle halves
