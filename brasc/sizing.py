@@ -224,7 +224,7 @@ class Choice:
 CHOICES = {
     "tail":     Choice("tail",     "pfet_01v8", 1.0,  0.25, 0.0, 10.0),
     "pair":     Choice("pair",     "pfet_01v8", 0.35, 0.25, 0.0, 14.0),
-    "pcascode": Choice("pcascode", "pfet_01v8", 0.25, 0.5,  0.0, 12.0),
+    "pcascode": Choice("pcascode", "pfet_01v8", 0.25, 0.5,  0.0, 14.0),
     "ncascode": Choice("ncascode", "nfet_01v8", 0.25, 0.5,  0.3, 14.0),
     "load":     Choice("load",     "nfet_01v8", 1.0,  0.25, 0.0, 12.0),
 }
@@ -320,7 +320,12 @@ def place_vcmi(windows):
     if low > high:
         raise SizingError(f"no VCMI holds both edges: {low_name} needs at least {low:.3f} V "
                           f"and {high_name} allows at most {high:.3f} V")
-    return round((low + high) / 2 / 0.005) * 0.005
+    middle = round((low + high) / 2 / 0.005) * 0.005
+    inside = [value for value in (middle, math.ceil(low / 0.005) * 0.005) if low <= value <= high]
+    if not inside:
+        raise SizingError(f"the VCMI window from {low:.4f} V ({low_name}) to {high:.4f} V ({high_name}) "
+                          f"holds no point of the 5 mV grid")
+    return inside[0]
 
 
 def place_vcmo(limits, swing=SWING):
@@ -358,11 +363,16 @@ def _unit_ron(model, volts, corner=SWITCH_CORNER, folder=None):
 
 
 def shape(width):
-    """Fingers of at most FINGER_MAX each, on the grid, rounded up; returns (width, fingers)."""
-    fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    finger = math.ceil(width / fingers / GRID - 1e-9) * GRID
-    finger = max(finger, 0.42)
-    return round(finger * fingers, 4), fingers
+    """Fingers of at most FINGER_MAX each, on the grid, rounded up; returns (width, fingers).
+
+    The width goes to whole nanometres first, so that a float a hair past a
+    grid line neither adds a finger nor widens one.
+    """
+    grid = round(GRID * 1000)
+    total = math.ceil(round(width * 1000, 3) / grid) * grid
+    fingers = max(1, math.ceil(total / round(FINGER_MAX * 1000)))
+    finger = max(math.ceil(total / fingers / grid) * grid, 420)
+    return round(finger * fingers / 1000, 4), fingers
 
 
 def split_path(units, budget=None):
@@ -638,7 +648,7 @@ def search(switches, folder):
 
 def with_margin(current):
     """The reference's 1.4 times current margin, rounded up to 1 uA."""
-    return math.ceil(SLEW_MARGIN * current * 1e6 - 1e-6) * 1e-6
+    return round(math.ceil(SLEW_MARGIN * current * 1e6 - 1e-6) * 1e-6, 12)
 
 
 def evaluate(current, pair_gm_id, switches, folder, ota=None):
@@ -917,7 +927,9 @@ def report(found):
                  f"current held to half the tail current, so slewing is in the estimate. The least "
                  f"tail current at which both steps settle within {SETTLING_LIMIT:g} % at every corner "
                  f"and crossing is {uA(least)} uA, with the pair at gm/ID {density:g}. The reference's "
-                 f"1.4 times current margin makes the tail {uA(chosen.current)} uA.\n")
+                 f"1.4 times current margin makes the tail {uA(chosen.current)} uA. Where section 3 shows "
+                 f"tau above T/10, the two-pole estimate still settles within the row; equation 6.12 "
+                 f"is given as the reference's single-pole measure.\n")
     parts.append("Equation 6.2 asks the output to slew the whole step over beta within the window, "
                  "which assumes switches of no resistance. Section 5.4 of the reference calls that "
                  "much worse than simulated; the table gives it with its 1.4 margin against the "
@@ -1002,7 +1014,7 @@ def report(found):
     parts.append(f"The aim of 40 uA or less is not met: {uA(found.current)} uA. The planning study drew "
                  f"{STUDY['supply_ua']} uA with a {STUDY['tail_ua']} uA tail ({STUDY['tail']}), a "
                  f"{STUDY['pair']} pair, {STUDY['pcascode']} PMOS and {STUDY['ncascode']} NMOS cascodes "
-                 f"and {STUDY['load']} loads, on ideal capacitors. Here the least current that meets the "
+                 f"and {STUDY['load']} loads, with an ideal CMFB. Here the least current that meets the "
                  f"row is {uA(least)} uA of tail; the capbank plates, the next stage and the CMFB load "
                  f"the loop, and the 1.4 margin follows the reference.\n")
     return "\n".join(parts)

@@ -114,16 +114,10 @@ def test_a_window_open_by_1_mv_around_a_grid_point_gives_that_point():
     assert vcmi == pytest.approx(0.22, abs=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="place_vcmi rounds the middle of an open window narrower than the "
-                   "5 mV grid to a grid point outside it instead of refusing; common_modes then fails "
-                   "on check_edges with an edge message rather than naming the window")
 def test_a_window_holding_no_grid_point_fails():
     windows = {"ss_cold": (0.1, 0.2039), "ff": (0.2011, 0.3)}
-    try:
-        vcmi = sizing.place_vcmi(windows)
-    except sizing.SizingError:
-        return
-    assert 0.2011 <= vcmi <= 0.2039
+    with pytest.raises(sizing.SizingError, match="holds no point of the 5 mV grid"):
+        sizing.place_vcmi(windows)
 
 
 def test_common_modes_puts_vcmi_midway_between_the_binding_edges():
@@ -296,9 +290,6 @@ def test_shape_never_narrows_and_never_exceeds_a_finger():
         assert finger / sizing.GRID == pytest.approx(round(finger / sizing.GRID), abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="shape's finger count allows 2e-9 um over a multiple of FINGER_MAX "
-                   "but its finger rounding allows only 1e-11 um, so 2.000000001 um comes out as one "
-                   "finger of 2.01 um")
 @pytest.mark.parametrize("width", [2.0 + 1e-9, 4.0 + 1e-9])
 def test_a_width_a_hair_past_a_whole_finger_keeps_fingers_within_2_um(width):
     found, fingers = sizing.shape(width)
@@ -467,7 +458,6 @@ def test_the_intact_copy_sizes_as_the_committed_tables(tmp_path):
     assert switches == sizing.size_switches(VCMI, VCMO, VBREF, tables.FOLDER)
 
 
-@pytest.mark.xfail(strict=False, reason="report writer not merged yet")
 @pytest.mark.parametrize("fault", FAULTS)
 def test_the_command_fails_on_a_broken_table_and_writes_no_report(tmp_path, fault):
     folder = tmp_path / "tables"

@@ -329,9 +329,9 @@ def test_a_run_that_ngspice_refuses_fails(tmp_path):
         gmid_sweep.run(include, tmp_path / "refused")
 
 
-def test_the_sweep_covers_every_curve_of_the_brief():
-    assert len(gmid_sweep.gmid_curves("nfet_01v8")) == 4 * 2 * 2
-    assert len(gmid_sweep.gmid_curves("pfet_01v8")) == 5 * 2
+def test_the_sweep_covers_every_curve_the_sizing_reads():
+    assert len(gmid_sweep.gmid_curves("nfet_01v8")) == 5 * 2 * 2
+    assert len(gmid_sweep.gmid_curves("pfet_01v8")) == 6 * 2
     assert len(gmid_sweep.grid(*gmid_sweep.GMID_GATE)) == 31
     assert len(gmid_sweep.grid(*gmid_sweep.SWITCH_NODE)) == 41
 
@@ -342,7 +342,7 @@ def test_the_sweep_covers_every_curve_of_the_brief():
 
 @pytest.mark.parametrize("corner", list(tables.CORNERS))
 def test_every_committed_table_loads_whole(corner):
-    for model, lengths, biases in (("nfet_01v8", (0.25, 0.5, 1.0, 2.0), 4), ("pfet_01v8", (0.25, 0.35, 0.5, 1.0, 2.0), 2)):
+    for model, lengths, biases in (("nfet_01v8", (0.15, 0.25, 0.5, 1.0, 2.0), 4), ("pfet_01v8", (0.15, 0.25, 0.35, 0.5, 1.0, 2.0), 2)):
         table = tables.gmid(model, corner)
         assert table.lengths == lengths and table.finger_w_um == 2.0
         assert len(table.biases) == len(lengths) * biases
