@@ -360,19 +360,24 @@ def run(netlist, header, out=print):
     return max(error for *_, error in results)
 
 
-def main():
+def command(label, run):
+    """A command bench's entry: the signoff variables in, exit 1 on input it cannot judge."""
     try:
         netlist = os.environ["SIGNOFF_NETLIST"]
         header = os.environ["SIGNOFF_HEADER"]
     except KeyError as missing:
-        print(f"caparrays: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"{label}: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     try:
         run(netlist, header)
     except (BenchError, OSError, UnicodeError) as error:
-        print(f"caparrays: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    return command("caparrays", run)
 
 
 if __name__ == "__main__":

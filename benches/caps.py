@@ -189,18 +189,7 @@ def run(netlist, header, out=print):
 
 
 def main():
-    try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-    except KeyError as missing:
-        print(f"caps: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        run(netlist, header)
-    except (BenchError, OSError, UnicodeError) as error:
-        print(f"caps: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return caparrays.command("caps", run)
 
 
 if __name__ == "__main__":

@@ -45,8 +45,11 @@ The table below keeps them in the review's order.
      - Headroom table of the sizing report per corner; operating point of the
        extracted ``ota`` at ss, -40 C, 1.62 V with tail Vsd - Vdsat of 50 mV or
        more, in the corner-crossings report.
-     - No. The sizing code and ``ota`` come with the Release 2 work. The well
-       tie to the source is drawn now in ``diffpair_cc`` (see DR15).
+     - In part. Section 6 of ``doc/sizing.rst`` gives the tail edge at every
+       corner and crossing, and ``tests/test_sizing.py`` fails a margin of
+       0.099 V and passes 0.101 V. The operating point of the extracted
+       ``ota`` comes with ``ota``. The well tie to the source is drawn in
+       ``diffpair_cc`` (see DR15).
    * - DR2
      - Reset across Cint parks the OTA inputs at VCMO and starves the tail in
        the first integrate phase.
@@ -89,7 +92,12 @@ The table below keeps them in the review's order.
        1.62 V; nfet_01v8_lvt where nfet_01v8 cannot, with the reason recorded.
      - Settle bench at the ss -40 C crossing with the 0.9 V step; output
        common-mode error after 12 periods.
-     - No. Belongs to ``switch_n`` and the sizing code.
+     - In part. ``brasc.sizing`` sizes every switch from the switch table at
+       its own node at ss, -40 C, 1.62 V (section 2 of ``doc/sizing.rst``);
+       the CMFB switches at vbref and at the outputs become nfet_01v8_lvt with
+       the reason given. ``tests/test_crosscheck_switch.py`` holds the
+       extracted ``switch_n_refp`` charging Cs at 0.6 V within 20 % of the
+       table's R times C. The settle bench comes with ``integrator1``.
    * - DR6
      - AC benches have no DC operating point at the floating CMFB and input
        nodes.
@@ -115,7 +123,12 @@ The table below keeps them in the review's order.
        slew condition of equation 6.2 with a 1.4 times current margin.
      - pytest case at tt holding the settle bench within 1.5 times of the
        estimate.
-     - No. Belongs to the sizing code and the ``settle`` bench.
+     - In part. ``brasc.sizing`` integrates the slew-limited two-pole half
+       circuit, with the right-half-plane zero, over the 4.4 ns window, and
+       gives equation 6.2 with its 1.4 margin, which the design does not meet
+       (section 4 of ``doc/sizing.rst``). ``tests/test_crosscheck_sizing.py``
+       holds the estimate against an ngspice macro-model of the same half
+       circuit. The settle bench comes with ``integrator1``.
    * - DR9
      - The planted fault "input-pair W quartered" can pass unseen.
      - serious
@@ -123,7 +136,10 @@ The table below keeps them in the review's order.
        cascode-L fault; an unseen fault stays listed with its figure.
      - ``signoff run signoff/integrator.toml --only faults``, figure under the
        fault within 25 % of the prediction.
-     - No. Belongs to the sizing code and the integrator faults.
+     - In part. Section 10 of ``doc/sizing.rst`` predicts both faults at tt,
+       ss and ff. The faults themselves come with ``ota`` and the settle and
+       gain benches, open under ``unbuilt:fault:input_pair_w_quartered`` and
+       ``unbuilt:fault:cascode_l_minimum``.
    * - DR10
      - The CI time budget did not hold the integrator's transients.
      - serious
@@ -232,8 +248,11 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        project's own limits (1 mV differential, 5 mV on each common mode).
      - ``reset`` at ss -40 C from a 0.3 V start below 1 mV, and within 30 %
        of the tau estimate.
-     - No. Open under ``unbuilt:case:reset_release`` and
-       ``unbuilt:code:gm_sizing``.
+     - In part. Section 8 of ``doc/sizing.rst`` sizes the reset switches by
+       the switch rule and the reset length from this tau at ss -40 C, with
+       the CMFB start after power-up; ``tests/test_sizing.py`` holds the
+       period count either side of a boundary. The ``reset`` bench stays open
+       under ``unbuilt:case:reset_release``.
    * - DR18
      - The VCMI window has a second edge at the pair's drain. At ss -40 C,
        1.62 V with 1.17 V of source-gate voltage the tail edge puts VCMI at
@@ -246,7 +265,13 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        of 0.1 V at the corners and 0.05 V at the crossings.
      - Operating point of the extracted ``ota`` at ss -40 C, 1.62 V, inputs at
        VCMI and VCMI - 0.16 V, printing the margins of tail and pair.
-     - No. Open under ``unbuilt:code:gm_sizing`` and ``unbuilt:cell:ota``.
+     - In part. ``brasc.sizing`` checks both edges at every corner and
+       crossing and places VCMI between them (section 6 of
+       ``doc/sizing.rst``); ``tests/test_sizing.py`` fails 0.099 V and passes
+       0.101 V on each edge, and ``tests/test_crosscheck_sizing.py`` holds
+       both edges within 30 mV of an ngspice operating point of the sized
+       half stack at ss -40 C. The extracted ``ota`` comes with ``ota``,
+       open under ``unbuilt:cell:ota``.
    * - DR19
      - The ``caps`` bench summed each capacitor's own terminals only, so 2 fF
        from one half's input plate to the other half's summing node, and its
@@ -258,12 +283,11 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
      - A copy of the extracted ``capbank`` netlist in ``tests/cases/`` with
        2 fF from one half's input plate to the other half's summing node must
        fail.
-     - In part. The Release 1 MIM arrays now count every coupling between
-       two capacitors in ``cap_ratio_error``, ``tests/test_caparrays.py``
-       holds couplings between the halves of ``capmim_array_l``, and the
-       cross-check sees a coupling between summing nodes. The ``caps`` bench
-       and its case come with ``capbank``, open under
-       ``unbuilt:cell:capbank`` and ``integrator:spec:g1``.
+     - Yes. ``benches/caps.py`` runs on the extracted ``capbank`` in
+       ``signoff run signoff/integrator.toml``. ``tests/test_caps.py`` passes
+       the committed copy of that extraction and fails the copy with 2 fF
+       from ``csin_p`` to ``sum_n``; ``tests/test_crosscheck_caps.py`` holds
+       the bench's g1 to a charge-transfer simulation within 1 %.
    * - DR20
      - Every primitive inside the OTA has its own closed ring, so deleting one
        side of the OTA's outer p+ ring left every device enclosed, no ring

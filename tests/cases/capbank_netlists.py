@@ -4,7 +4,7 @@
 
 import pathlib
 
-from tests.cases.mim_netlists import L, UNIT, W  # noqa: F401
+from tests.cases.mim_netlists import L, UNIT, W, units_subckt  # noqa: F401
 
 HERE = pathlib.Path(__file__).resolve().parent
 EXTRACTED      = HERE / "capbank_extracted.spice"
@@ -24,22 +24,4 @@ def netlist(extra=(), pieces=False, reverse=False, ports=PORTS, name="capbank"):
     joined by a resistor, as an R+C extraction does; reverse swaps the
     nodes of every extra line.
     """
-    lines = [f"* {name}, written by the test", f".subckt {name} {' '.join(ports)}"]
-    number = 0
-    for top, bottom, units in CAPACITORS:
-        for unit in range(units):
-            t, b = (f"{top}__{unit}", f"{bottom}__{unit}") if pieces else (top, bottom)
-            lines.append(f"X{number} {t} {b} sky130_fd_pr__cap_mim_m3_1 l={L} w={W}")
-            number += 1
-            if pieces:
-                lines.append(f"Rw{number}a {top} {t} 5.1")
-                lines.append(f"Rw{number}b {bottom} {b} 4.9")
-    lines.append(f"X{number} vss vss sky130_fd_pr__cap_mim_m3_1 l={L} w={W}")
-    for index, net in enumerate(PORTS[:-1]):
-        lines.append(f"Cv{index} {net} vss 6.5e-15")
-    for index, (one, other, value) in enumerate(extra):
-        if reverse:
-            one, other = other, one
-        lines.append(f"Cw{index} {one} {other} {value:.6e}")
-    lines += [f".ends {name}", ""]
-    return "\n".join(lines)
+    return units_subckt(name, CAPACITORS, ports, PORTS[:-1], 6.5e-15, extra, pieces, reverse, dummy=True)

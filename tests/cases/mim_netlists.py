@@ -30,6 +30,15 @@ def subckt(name, extra=(), pieces=False, reverse=False):
     """
     capacitors = ARRAYS[name]
     ports = [net for top, bottom, _ in capacitors for net in (top, bottom)] + ["vss"]
+    return units_subckt(name, capacitors, ports, ports[:-1], 2.5e-15, extra, pieces, reverse)
+
+
+def units_subckt(name, capacitors, ports, grounded, to_vss, extra=(), pieces=False, reverse=False, dummy=False):
+    """MIM units of each (top, bottom, units) capacitor, to_vss on each grounded net, extra lines.
+
+    dummy adds one unit with both plates on vss; reverse swaps the nodes of
+    every extra line.
+    """
     lines = [f"* {name}, written by the test", f".subckt {name} {' '.join(ports)}"]
     number = 0
     for top, bottom, units in capacitors:
@@ -40,8 +49,10 @@ def subckt(name, extra=(), pieces=False, reverse=False):
             if pieces:
                 lines.append(f"Rw{number}a {top} {t} 5.1")
                 lines.append(f"Rw{number}b {bottom} {b} 4.9")
-    for index, net in enumerate(ports[:-1]):
-        lines.append(f"Cv{index} {net} vss 2.5e-15")
+    if dummy:
+        lines.append(f"X{number} vss vss sky130_fd_pr__cap_mim_m3_1 l={L} w={W}")
+    for index, net in enumerate(grounded):
+        lines.append(f"Cv{index} {net} vss {to_vss:g}")
     for index, (one, other, value) in enumerate(extra):
         if reverse:
             one, other = other, one
