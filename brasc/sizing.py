@@ -225,8 +225,8 @@ CHOICES = {
     "tail":     Choice("tail",     "pfet_01v8", 1.0,  0.25, 0.0, 10.0),
     "pair":     Choice("pair",     "pfet_01v8", 0.35, 0.25, 0.0, 14.0),
     "pcascode": Choice("pcascode", "pfet_01v8", 0.25, 0.5,  0.0, 14.0),
-    "ncascode": Choice("ncascode", "nfet_01v8", 0.25, 0.5,  0.3, 14.0),
-    "load":     Choice("load",     "nfet_01v8", 1.0,  0.25, 0.0, 12.0),
+    "ncascode": Choice("ncascode", "nfet_01v8", 0.25, 0.5,  0.3, 16.0),
+    "load":     Choice("load",     "nfet_01v8", 1.0,  0.25, 0.0, 14.0),
 }
 PAIR_GM_ID = tuple(float(value) for value in range(8, 13))
 TAIL_CURRENTS = tuple(round(value * 1e-6, 9) for value in range(10, 121))
@@ -589,7 +589,10 @@ REFERENCE_CURRENT = 10e-6     # the search scales one OTA drawn at this tail cur
 BIAS = {"ibias": 10e-6, "tail_reference": 2.5e-6, "ncascode_bias": 2.5e-6, "vbref_replica": 2.5e-6}
 
 CASCODE_GATE = 0.0            # PMOS cascode gates on vss, as in the planning study
-LOAD_MARGIN  = 0.05           # load Vds above its Vdsat, set by the NMOS cascode bias
+LOAD_MARGIN  = 0.05           # load Vds above its Vdsat at tt, set by the NMOS cascode bias
+BIAS_L       = 2.0            # um, the nfet mirror length of the mirror primitives
+IBIAS_DENSITY = 2.5e-6        # A per um of the nfet mirrors, as in mirror_ncas
+LEAST_WIDTH  = 0.42           # um, difftap.2
 
 
 @dataclass
@@ -715,13 +718,82 @@ class Result:
     faults:       dict
     bias:         dict = field(default_factory=dict)
     folder:       pathlib.Path = tables.FOLDER
+    bias_devices: tuple = ()
+    load_margins: dict = field(default_factory=dict)
+    table_margins: dict = field(default_factory=dict)
 
     @property
     def current(self):
         return self.chosen.current + sum(self.bias.values())
 
 
-def common_modes(ota):
+@dataclass(frozen=True)
+class BiasDevice:
+    name:    str
+    model:   str
+    w_um:    float
+    l_um:    float
+    current: float
+    task:    str
+
+
+def bias_generator(ota, folder):
+    """The bias branches' devices, and each corner's load Vds above its Vdsat as the table reads it.
+
+    IBIAS enters an nfet diode; nfet sinks mirror it into the tail reference
+    diode, whose pfet mirror feeds the vbref replica and the NMOS cascode
+    bias diode.  That diode is sized at tt for the load to sit LOAD_MARGIN
+    above its Vdsat.  Where the branch current would make it narrower than
+    the least nfet width, the branch carries more current instead.
+
+    At 0.42 um the diode is far narrower than the tables' 2 um finger and
+    the kit device sits tens of millivolts from the table's reading, so the
+    margins returned here are not used for the output limits; see
+    common_modes.
+    """
+    current, widths, typical = ota.current, ota.widths, ota.points["tt"]
+    per_tail = widths["tail"] / current
+    choice = Choice("ncascode_bias", "nfet_01v8", BIAS_L, 0.5, 0.0, 0.0)
+    target = typical["load"].vdsat + LOAD_MARGIN + typical["ncascode"].vgs
+    try:
+        row = _curve(choice, "tt", folder).at("vgs", target)
+    except tables.TableError as error:
+        raise SizingError(f"NMOS cascode bias diode at {target:.3f} V: {error}") from None
+    diode = max(BIAS["ncascode_bias"] / row["id"], LEAST_WIDTH)
+    cascode_branch = diode * row["id"]
+
+    devices = (
+        BiasDevice("ibias_diode", "nfet_01v8", BIAS["ibias"] / IBIAS_DENSITY, BIAS_L, BIAS["ibias"],
+                   "takes IBIAS"),
+        BiasDevice("reference_sink", "nfet_01v8", BIAS["tail_reference"] / IBIAS_DENSITY, BIAS_L,
+                   BIAS["tail_reference"], "mirrors IBIAS into the tail reference"),
+        BiasDevice("tail_reference", "pfet_01v8", per_tail * BIAS["tail_reference"], CHOICES["tail"].l_um,
+                   BIAS["tail_reference"], "diode that the tail mirrors"),
+        BiasDevice("replica_source", "pfet_01v8", per_tail * BIAS["vbref_replica"], CHOICES["tail"].l_um,
+                   BIAS["vbref_replica"], "feeds the vbref replica"),
+        BiasDevice("vbref_replica", "nfet_01v8", widths["load"] * BIAS["vbref_replica"] / (current / 2),
+                   CHOICES["load"].l_um, BIAS["vbref_replica"], "diode at the load's density, gate is vbref"),
+        BiasDevice("cascode_source", "pfet_01v8", per_tail * cascode_branch, CHOICES["tail"].l_um,
+                   cascode_branch, "feeds the NMOS cascode bias"),
+        BiasDevice("ncascode_bias", "nfet_01v8", diode, BIAS_L, cascode_branch,
+                   "diode, gate is the NMOS cascode gate"),
+    )
+    margins = {}
+    for corner in CORNERS:
+        gate = point(choice, diode, cascode_branch, corner.name, folder).vgs
+        points = ota.points[corner.name]
+        margins[corner.name] = gate - points["ncascode"].vgs - points["load"].vdsat
+    return devices, margins
+
+
+def bias_currents(devices):
+    """Current of each bias branch: IBIAS and what each pfet source or diode draws from VDD."""
+    drawn = {device.name: device.current for device in devices}
+    return {"ibias": drawn["ibias_diode"], "tail_reference": drawn["tail_reference"],
+            "vbref_replica": drawn["replica_source"], "ncascode_bias": drawn["cascode_source"]}
+
+
+def common_modes(ota, load_margins):
     """VCMI, VCMO and every corner's edges; fails when an edge misses its margin."""
     windows = {}
     for corner in CORNERS:
@@ -731,7 +803,7 @@ def common_modes(ota):
         low = CASCODE_GATE + pcascode.vgs + pair.vdsat + corner.margin - pair.vgs
         windows[corner.name] = (low, high)
     vcmi = place_vcmi(windows)
-    found = {corner.name: edges(corner, vcmi, CASCODE_GATE, ota.points[corner.name], LOAD_MARGIN)
+    found = {corner.name: edges(corner, vcmi, CASCODE_GATE, ota.points[corner.name], load_margins[corner.name])
              for corner in CORNERS}
     for corner in CORNERS:
         check_edges(corner, found[corner.name])
@@ -747,7 +819,9 @@ def size(folder=None):
         switches = size_switches(vcmi, vcmo, vbref, folder)
         settling_only = search(switches, folder)
         candidate = evaluate(with_margin(settling_only[0]), settling_only[1], switches, folder)
-        new_vcmi, new_vcmo, found, room = common_modes(candidate.ota)
+        devices, table_margins = bias_generator(candidate.ota, folder)
+        load_margins = {corner.name: LOAD_MARGIN for corner in CORNERS}
+        new_vcmi, new_vcmo, found, room = common_modes(candidate.ota, load_margins)
         new_vbref = candidate.ota.points[SWITCH_CORNER]["load"].vgs
         settled = (abs(new_vcmi - vcmi) < 1e-9 and abs(new_vcmo - vcmo) < 1e-9
                    and abs(new_vbref - vbref) < 0.005)
@@ -798,7 +872,8 @@ def size(folder=None):
                                    for corner in SIGNED}
 
     return Result(switches, candidate, settling_only, vcmi, vcmo, loads_vbref, found, room, gain,
-                  reset, cmfb, faults, dict(BIAS), pathlib.Path(folder))
+                  reset, cmfb, faults, bias_currents(devices), pathlib.Path(folder), devices, load_margins,
+                  table_margins)
 
 
 _result = None
@@ -954,21 +1029,46 @@ def report(found):
                             for name in names) for role in CHOICES]
     parts.append(_table(("Device",) + tuple(names), rows) + "\n")
 
-    parts.append(_title(6, "Common modes"))
+    parts.append(_title(6, "Bias generator"))
+    parts.append("IBIAS enters an nfet diode built like the mirror primitives. An nfet sink mirrors it "
+                 "into the tail reference diode, and pfet copies of that diode feed the vbref replica "
+                 "and the NMOS cascode bias diode. The cascode bias diode is sized at tt to hold the "
+                 f"load {LOAD_MARGIN:g} V above its Vdsat; where that would make it narrower than "
+                 f"{LEAST_WIDTH:g} um its branch carries more current.\n")
+    rows = [(device.name, device.model, f"{device.w_um:.2f}", f"{device.l_um:g}", uA(device.current), device.task)
+            for device in found.bias_devices]
+    parts.append(_table(("Device", "Model", "W um", "L um", "I uA", "Task"), rows) + "\n")
+    parts.append(f"At {LEAST_WIDTH:g} um the cascode bias diode lies far outside the tables' 2 um finger, "
+                 "and the kit device sits tens of millivolts from the table's reading at ss and ff "
+                 "(tests/test_crosscheck_sizing.py keeps that case as a listed miss). The output limits "
+                 f"of section 7 therefore take the load {LOAD_MARGIN:g} V above its Vdsat at every corner, "
+                 "as a tracking bias would hold it, and the diode is drawn and checked with the OTA. "
+                 "Where the table puts the load with this diode, in volts above its Vdsat, is below for "
+                 "reference.\n")
+    rows = [(name, f"{found.table_margins[name]:.3f}") for name in names]
+    parts.append(_table(("Corner", "Load V by the table"), rows) + "\n")
+
+    parts.append(_title(7, "Common modes"))
     parts.append(f"The tail edge is VDD - VCMI - |Vgs,pair| - Vdsat,tail and the pair edge is "
                  f"Vsd,pair - Vdsat,pair, with the PMOS cascode gates at {CASCODE_GATE:g} V. Each "
                  f"must leave 0.1 V at tt, ss and ff and 0.05 V at the crossings. VCMI sits in the "
                  f"middle of the window that all corners leave: {found.vcmi:.3f} V. The output limits "
-                 f"keep both cascodes saturated, the load {LOAD_MARGIN:g} V above its Vdsat. VCMO "
-                 f"centres the widest symmetric swing: {found.vcmo:.3f} V, which leaves "
+                 f"keep both cascodes saturated, with the load {LOAD_MARGIN:g} V above its Vdsat. "
+                 f"VCMO centres the widest symmetric swing: {found.vcmo:.3f} V, which leaves "
                  f"{found.swing_room * 1000:.0f} mV beyond plus or minus {SWING:g} V at the worst corner.\n")
     rows = [(name, f"{found.edges[name].tail:.3f}", f"{found.edges[name].pair:.3f}",
              f"{corner.margin:g}", f"{found.edges[name].output_low:.3f}", f"{found.edges[name].output_high:.3f}")
             for name, corner in zip(names, CORNERS)]
     parts.append(_table(("Corner", "Tail edge V", "Pair edge V", "Least V", "Output low V",
                          "Output high V"), rows) + "\n")
+    parts.append("The headroom of the other devices, Vds less Vdsat at VCMO, in volts; a swing end "
+                 f"takes {SWING:g} V from one cascode.\n")
+    rows = [(name, f"{found.edges[name].output_high - found.vcmo:.3f}",
+             f"{found.vcmo - found.edges[name].output_low:.3f}", f"{found.load_margins[name]:.3f}")
+            for name in names]
+    parts.append(_table(("Corner", "PMOS cascode V", "NMOS cascode V", "Load V"), rows) + "\n")
 
-    parts.append(_title(7, "Settling and gain"))
+    parts.append(_title(8, "Settling and gain"))
     parts.append("Settling error at the end of the window for both steps, and the telescopic gain "
                  "gm1 over the cascoded output conductance, at the centre and at a swing end where "
                  f"each cascode keeps {END_VDS:g} V. The gain row is 46 dB.\n")
@@ -977,7 +1077,7 @@ def report(found):
     parts.append(_table(("Corner",) + tuple(f"{step:g} V step %" for step in STEPS)
                         + ("Gain centre dB", "Gain end dB"), rows) + "\n")
 
-    parts.append(_title(8, "Reset"))
+    parts.append(_title(9, "Reset"))
     reset = found.reset
     parts.append(f"The loop opposes the discharge of Cint, which decays with tau = Cint ((Rs/2)(1 + gm Rin) "
                  f"+ Rin) at ss -40 C (DR17), Rs being the output short and Rin the input reset switch: "
@@ -987,7 +1087,7 @@ def report(found):
                  f"{reset.cmfb_periods} periods to 1 mV. rst therefore spans {reset.length} periods, "
                  f"rising at the start of a phase 1 and falling at the end of one.\n")
 
-    parts.append(_title(9, "Switched-capacitor CMFB"))
+    parts.append(_title(10, "Switched-capacitor CMFB"))
     parts.append(f"Cc and Cm are {fF(CC)} fF each, so in phase 2 each output carries {fF(CC + CM)} fF, "
                  f"a third of Cs. Each period halves the common-mode error held on Cc: "
                  f"{found.cmfb['periods_10pct']} periods to 10 % and {found.cmfb['periods_1mv']} to 1 mV "
@@ -998,14 +1098,14 @@ def report(found):
              f"{found.cmfb[name]['speed']:.2f}") for name in names]
     parts.append(_table(("Corner", "vcmfb fF", "Share", "Speed ratio"), rows) + "\n")
 
-    parts.append(_title(10, "Planted faults"))
+    parts.append(_title(11, "Planted faults"))
     parts.append("Two faults of section 8 of the plan change sizes the design's margin could hide. "
                  "The predictions below are for the signed-off corners.\n")
     rows = [("pair W quartered, settling %",) + tuple(f"{found.faults['pair_w_quartered'][c.name]:.2f}" for c in SIGNED),
             ("cascode L 0.15 um, end gain dB",) + tuple(f"{found.faults['cascode_l_minimum'][c.name]:.1f}" for c in SIGNED)]
     parts.append(_table(("Fault",) + tuple(corner.name for corner in SIGNED), rows) + "\n")
 
-    parts.append(_title(11, "Current"))
+    parts.append(_title(12, "Current"))
     parts.append("The block's current is the tail and the bias branches; IBIAS is counted as the "
                  "plan asks.\n")
     rows = [("tail", uA(chosen.current))] + [(name, uA(value)) for name, value in found.bias.items()]

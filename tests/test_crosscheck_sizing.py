@@ -197,3 +197,30 @@ def test_the_tail_replica_sets_the_sized_current(found, stack):
 def test_ss_cold_edge_matches_the_operating_point(found, stack, edge):
     predicted = getattr(found.edges["ss_cold"], edge)
     assert stack[f"{edge}_margin"] == pytest.approx(predicted, abs=0.030)
+
+
+# ----------------------------------------------------------------------
+# NMOS cascode bias diode
+# ----------------------------------------------------------------------
+
+NARROW = pytest.mark.xfail(strict=True, reason="the 0.42 um diode lies outside the tables' 2 um finger: "
+                           "the kit device sits 49 mV above the table at ss, 29 mV at ss_cold, and 18 mV "
+                           "and 23 mV below at ff and ff_hot")
+
+
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=NARROW), pytest.param("ff", marks=NARROW),
+                                    pytest.param("ss_cold", marks=NARROW), pytest.param("ff_hot", marks=NARROW)])
+def test_cascode_bias_diode_gate_matches_the_kit_device(found, tmp_path, corner):
+    diode = next(device for device in found.bias_devices if device.name == "ncascode_bias")
+    process, vdd, temp = tables.CORNERS[corner]
+    deck = "\n".join([
+        f"* ncascode bias diode at {corner}",
+        f".lib {spice_run.LIBRARY} {process}",
+        f".temp {temp}",
+        f"Ibias 0 gate {diode.current:.6e}",
+        f"Xdiode gate gate 0 0 sky130_fd_pr__nfet_01v8 w={diode.w_um:.3f} l={diode.l_um:g} nf=1",
+        ".control", "op", "print v(gate)", ".endc", ".end", ""])
+    gate = spice_run.values(spice_run.run(deck, tmp_path, "diode"), "v(gate)")[0]
+    points = found.chosen.ota.points[corner]
+    predicted = found.table_margins[corner] + points["ncascode"].vgs + points["load"].vdsat
+    assert gate == pytest.approx(predicted, abs=0.015)

@@ -127,7 +127,7 @@ def test_common_modes_puts_vcmi_midway_between_the_binding_edges():
                                "pcascode": point(0.95 + 0.01 * index, 0.11), "ncascode": point(0.90, 0.09),
                                "load": point(0.78, 0.12)}
     ota = sizing.Ota(40e-6, {}, points)
-    vcmi, _, found, _ = sizing.common_modes(ota)
+    vcmi, _, found, _ = sizing.common_modes(ota, {corner.name: sizing.LOAD_MARGIN for corner in sizing.CORNERS})
     tail_room = min(found[name].tail - CORNER[name].margin for name in found)
     pair_room = min(found[name].pair - CORNER[name].margin for name in found)
     assert tail_room >= 0 and pair_room >= 0
@@ -470,3 +470,27 @@ def test_the_command_fails_on_a_broken_table_and_writes_no_report(tmp_path, faul
     assert done.returncode != 0
     assert name in done.stderr
     assert not report.exists()
+
+
+# ----------------------------------------------------------------------
+# Bias generator
+# ----------------------------------------------------------------------
+
+def test_cascode_bias_holds_the_load_margin_at_tt_and_reads_back_elsewhere():
+    found = sizing.result()
+    assert found.table_margins["tt"] == pytest.approx(sizing.LOAD_MARGIN, abs=2e-3)
+    assert all(margin > 0 for margin in found.table_margins.values())
+    assert len(set(round(margin, 4) for margin in found.table_margins.values())) > 1
+    assert set(found.load_margins.values()) == {sizing.LOAD_MARGIN}
+
+
+def test_no_bias_device_is_narrower_than_the_least_width():
+    assert min(device.w_um for device in sizing.result().bias_devices) >= sizing.LEAST_WIDTH - 1e-9
+
+
+def test_bias_currents_count_each_branch_once():
+    devices = sizing.result().bias_devices
+    drawn = {device.name: device.current for device in devices}
+    assert sizing.bias_currents(devices) == {"ibias": drawn["ibias_diode"], "tail_reference": drawn["tail_reference"],
+                                             "vbref_replica": drawn["replica_source"],
+                                             "ncascode_bias": drawn["cascode_source"]}

@@ -166,6 +166,15 @@ def test_every_nfet_01v8_role_has_a_cell():
         assert any(role in size.roles and (size.width, size.fingers) == (width, fingers) for size in SIZES)
 
 
+def test_the_integrator_configuration_lists_every_switch_cell():
+    import pathlib
+    import tomllib
+
+    configuration = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "integrator.toml"
+    listed = tomllib.loads(configuration.read_text())["library"]["cells"]
+    assert sorted(name for name in listed if name.startswith("switch_n_")) == sorted(NAMES)
+
+
 def test_sizes_are_frozen():
     with pytest.raises(dataclasses.FrozenInstanceError):
         SIZES[0].width = 1
