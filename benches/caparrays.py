@@ -311,30 +311,36 @@ def ratio_error_pct(totals, weights):
 # Command
 # ----------------------------------------------------------------------
 
-def matrix_lines(name, circuit):
-    """The coupling matrix of one array in fF, a comment line per net."""
-    ports = circuit[0]
-    matrix = coupling_matrix(circuit)
+def table_lines(title, ports, value):
+    """A square table of value(row, column) in fF over the ports, a comment line per net."""
     width = max(len(port) for port in ports) + 2
-    lines = [f"* {name} wiring capacitance between ports, fF",
-             "* " + " " * width + "".join(f"{port:>10}" for port in ports)]
+    lines = [f"* {title}, fF", "* " + " " * width + "".join(f"{port:>10}" for port in ports)]
     for row in ports:
-        cells = []
-        for column in ports:
-            key = (row, column) if (row, column) in matrix else (column, row)
-            cells.append(f"{'-':>10}" if row == column else f"{matrix.get(key, 0.0) * 1e15:10.4f}")
+        cells = [f"{'-':>10}" if row == column else f"{value(row, column) * 1e15:10.4f}" for column in ports]
         lines.append(f"* {row:<{width}}" + "".join(cells))
     return lines
 
 
-def run(netlist, header, out=print):
+def matrix_lines(name, circuit):
+    """The coupling matrix of one array in fF, a comment line per net."""
+    matrix = coupling_matrix(circuit)
+    return table_lines(f"{name} wiring capacitance between ports", circuit[0],
+                       lambda row, column: matrix.get((row, column), matrix.get((column, row), 0.0)))
+
+
+def read_text(netlist):
+    """The netlist's text; a missing or empty file cannot be judged."""
     netlist = pathlib.Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} is missing")
     text = netlist.read_text(errors="replace")
     if not text.strip():
         raise BenchError(f"netlist {netlist} is empty")
-    circuits = read_netlist(text)
+    return text
+
+
+def run(netlist, header, out=print):
+    circuits = read_netlist(read_text(netlist))
     ca, dw = model_parameters(header)
 
     # every array is judged before anything is printed, so a failed run prints no figure

@@ -140,25 +140,13 @@ def own_capacitors(parts):
 
 def matrix_lines(parts):
     """The capacitance matrix in fF, devices and wiring together, a comment line per net."""
-    width = max(len(port) for port in PORTS) + 2
-    lines = ["* capacitance between ports, devices and wiring, fF",
-             "* " + " " * width + "".join(f"{port:>10}" for port in PORTS)]
-    for row in PORTS:
-        cells = [f"{'-':>10}" if row == column else f"{between(parts, row, column) * 1e15:10.4f}"
-                 for column in PORTS]
-        lines.append(f"* {row:<{width}}" + "".join(cells))
-    return lines
+    return caparrays.table_lines("capacitance between ports, devices and wiring", PORTS,
+                                 lambda row, column: between(parts, row, column))
 
 
 def run(netlist, header, out=print):
     """Judges the netlist and prints the figures; returns {'g1': {h: value}, 'g1_diff': value, ...}."""
-    netlist = pathlib.Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"netlist {netlist} is missing")
-    text = netlist.read_text(errors="replace")
-    if not text.strip():
-        raise BenchError(f"netlist {netlist} is empty")
-    circuits = caparrays.read_netlist(text)
+    circuits = caparrays.read_netlist(caparrays.read_text(netlist))
     if CELL not in circuits:
         raise BenchError(f"the netlist holds no subcircuit {CELL}")
     ca, dw = caparrays.model_parameters(header)

@@ -19,9 +19,11 @@ CAPACITORS = (Capacitor("S", "csout_p", "csin_p", "CSP"),
               Capacitor("s", "csout_n", "csin_n", "CSN"),
               Capacitor("i", "sum_n", "out_n", "CIN"))
 
-# Ending each slot track 0.3 um past its farthest stub takes 22 % to 46 % off
-# each plate's capacitance to vss.  Widening the space to the shields by
-# 0.15 um took off only 2 % to 6 % more for 5 % more height, so it stays m4.2.
+# In trial extractions of both forms with signoff extract, ending each slot
+# track 0.3 um past its farthest stub took 22 % to 46 % off each plate's
+# capacitance to vss.  A trial that widened the space to the shields by
+# 0.15 um, not kept, took off only 2 % to 6 % more for 5 % more height, so
+# the space stays m4.2.  The full form stays for the tests that compare them.
 TRACKS = {
     "full":    None,
     "trimmed": Trim(overhang=300, space=capmim.SPACE),
