@@ -53,7 +53,8 @@ INPUT_HIGH = INPUT_CM + 0.2   # 0.4 V differential about 0.35 V
 
 SLEW_MARGIN      = 1.4        # section 6.4.2, step 4
 SETTLING_LIMIT   = 4.0        # %, the settling_error row
-GAIN_TARGET      = 52.0       # dB at the swing ends, 6 dB over the 46 dB row
+GAIN_ROW         = 46.0       # dB, the dc_gain row
+GAIN_TARGET      = 52.0       # dB at the swing ends, 6 dB over the row
 RESET_START      = 0.3        # differential volts on Cint when rst rises
 RESET_RESIDUE    = 1e-3
 CMFB_SHARE_LIMIT = CS / 3     # CMFB capacitance on each output
@@ -216,19 +217,19 @@ class Choice:
     l_um:  float
     vds:   float
     vsb:   float
-    gm_id: float              # 1/V at tt; the pair's is searched
+    gm_id: float              # 1/V at tt; the pair's is the ceiling of its search
 
 
 # The cascodes run at a lower density than the pair, so that their gate
 # voltage leaves the pair's source-drain voltage its margin (DR18).
 CHOICES = {
     "tail":     Choice("tail",     "pfet_01v8", 1.0,  0.25, 0.0, 10.0),
-    "pair":     Choice("pair",     "pfet_01v8", 0.35, 0.25, 0.0, 14.0),
+    "pair":     Choice("pair",     "pfet_01v8", 0.35, 0.25, 0.0, 12.0),
     "pcascode": Choice("pcascode", "pfet_01v8", 0.25, 0.5,  0.0, 14.0),
     "ncascode": Choice("ncascode", "nfet_01v8", 0.25, 0.5,  0.3, 16.0),
     "load":     Choice("load",     "nfet_01v8", 1.0,  0.25, 0.0, 14.0),
 }
-PAIR_GM_ID = tuple(float(value) for value in range(8, 13))
+PAIR_GM_ID = tuple(float(value) for value in range(8, round(CHOICES["pair"].gm_id) + 1))
 TAIL_CURRENTS = tuple(round(value * 1e-6, 9) for value in range(10, 121))
 FAULT_CASCODE_L = 0.15
 END_VDS = 0.25                # cascode voltage at a swing end, from the table
@@ -556,6 +557,12 @@ def gain_db(points):
     return 20 * math.log10(pair.gm / (up + down))
 
 
+def check_gain(corner, end_db):
+    """Fails a corner whose gain at a swing end is under the row; crossings are held to it too."""
+    if end_db < GAIN_ROW:
+        raise SizingError(f"{corner.name}: the gain at a swing end is {end_db:.2f} dB, under the {GAIN_ROW:g} dB row")
+
+
 def end_points(ota, corner, folder, lengths=None):
     """The points at a swing end, where each cascode keeps only 0.25 V across it."""
     lengths = lengths or {}
@@ -835,6 +842,8 @@ def size(folder=None):
     # gain at the centre and at the swing ends
     gain = {corner.name: (gain_db(ota.points[corner.name]), gain_db(end_points(ota, corner.name, folder)))
             for corner in CORNERS}
+    for corner in CORNERS:
+        check_gain(corner, gain[corner.name][1])
 
     # reset and CMFB
     loads_vbref = {corner.name: ota.points[corner.name]["load"].vgs for corner in CORNERS}
@@ -1071,7 +1080,9 @@ def report(found):
     parts.append(_title(8, "Settling and gain"))
     parts.append("Settling error at the end of the window for both steps, and the telescopic gain "
                  "gm1 over the cascoded output conductance, at the centre and at a swing end where "
-                 f"each cascode keeps {END_VDS:g} V. The gain row is 46 dB.\n")
+                 f"each cascode keeps {END_VDS:g} V. The sizing fails an end gain under the "
+                 f"{GAIN_ROW:g} dB row at any corner or crossing, and aims at {GAIN_TARGET:g} dB; "
+                 f"the least end gain is {min(end for _, end in found.gain.values()):.1f} dB.\n")
     rows = [(name,) + tuple(f"{chosen.settling[name][step]:.2f}" for step in STEPS)
             + tuple(f"{value:.1f}" for value in found.gain[name]) for name in names]
     parts.append(_table(("Corner",) + tuple(f"{step:g} V step %" for step in STEPS)

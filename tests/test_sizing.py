@@ -494,3 +494,19 @@ def test_bias_currents_count_each_branch_once():
     assert sizing.bias_currents(devices) == {"ibias": drawn["ibias_diode"], "tail_reference": drawn["tail_reference"],
                                              "vbref_replica": drawn["replica_source"],
                                              "ncascode_bias": drawn["cascode_source"]}
+
+
+# ----------------------------------------------------------------------
+# Gain row
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "ss_cold", "ff_hot"])
+def test_an_end_gain_just_under_the_row_fails(name):
+    with pytest.raises(sizing.SizingError, match=f"{name}: the gain at a swing end is 45.99 dB"):
+        sizing.check_gain(CORNER[name], 45.99)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff", "ss_cold", "ff_hot"])
+def test_an_end_gain_just_over_the_row_passes(name):
+    sizing.check_gain(CORNER[name], 46.01)
+
