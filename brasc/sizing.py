@@ -409,7 +409,7 @@ CM = CMFB_SHARE_LIMIT / 2
 # Switch plan
 # ----------------------------------------------------------------------
 
-# role: (node, series partner, path in which it carries Cs)
+# each role and the node that sets its voltage
 ROLES = {
     "input":     "vin",
     "sample":    "vcmi",
@@ -426,7 +426,9 @@ ROLES = {
 PATHS = (("input", "sample"), ("refp", "transfer"), ("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
 
 # nfet_01v8 gives way to nfet_01v8_lvt only where it would need this much more width
-LVT_RATIO = 3.0
+LVT_RATIO   = 3.0
+
+# share of the 1 um switch unit's off capacitance that a drain in a finger row carries
 DRAIN_SHARE = 0.5
 
 
@@ -519,16 +521,26 @@ def build_ota(current, pair_gm_id, folder, widths=None, lengths=None):
     return Ota(current, widths, points)
 
 
-def loads(ota, switches, corner, folder):
-    """Summing node and output capacitance of one half in phase 2."""
-    points = ota.points[corner]
-    junction = drain_junction(corner, folder)
-    summing = (points["pair"].cgg + CAPBANK_SUM + CAPBANK_CSOUT + WIRING
+def fixed_loads(switches, corner, folder):
+    """Summing node and output capacitance of one half in phase 2 that no OTA device brings."""
+    summing = (CAPBANK_SUM + CAPBANK_CSOUT + WIRING
                + switch_load(switches, ("transfer", "transfer", "sample", "reset_in"), corner, folder))
-    drains = sum(points[role].cgd + junction * ota.widths[role] for role in ("pcascode", "ncascode"))
-    output = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM + drains
+    output = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM
               + switch_load(switches, ("reset_out", "cmfb_out"), corner, folder))
     return summing, output
+
+
+def drains(ota_points, widths, corner, folder):
+    """The cascode drains on one output."""
+    junction = drain_junction(corner, folder)
+    return sum(ota_points[role].cgd + junction * widths[role] for role in ("pcascode", "ncascode"))
+
+
+def loads(ota, switches, corner, folder):
+    """Summing node and output capacitance of one half in phase 2."""
+    summing, output = fixed_loads(switches, corner, folder)
+    points = ota.points[corner]
+    return summing + points["pair"].cgg, output + drains(points, ota.widths, corner, folder)
 
 
 def drain_junction(corner, folder):
@@ -630,16 +642,12 @@ def search(switches, folder):
         base = build_ota(REFERENCE_CURRENT, pair_gm_id, folder)
         for corner in CORNERS:
             points = base.points[corner.name]
-            junction = drain_junction(corner.name, folder)
-            fixed_sum = (CAPBANK_SUM + CAPBANK_CSOUT + WIRING
-                         + switch_load(switches, ("transfer", "transfer", "sample", "reset_in"), corner.name, folder))
-            fixed_out = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM
-                         + switch_load(switches, ("reset_out", "cmfb_out"), corner.name, folder))
-            drains = sum(points[role].cgd + junction * base.widths[role] for role in ("pcascode", "ncascode"))
+            fixed_sum, fixed_out = fixed_loads(switches, corner.name, folder)
+            drain = drains(points, base.widths, corner.name, folder)
             rows["rs"].append(np.full(len(currents), path_resistance(switches, ("refp", "transfer"),
                                                                     corner.name, folder)))
             rows["cp"].append(points["pair"].cgg * factors + fixed_sum)
-            rows["cl"].append(drains * factors + fixed_out)
+            rows["cl"].append(drain * factors + fixed_out)
             rows["gm"].append(points["pair"].gm * factors)
     arrays = {name: np.array(values) for name, values in rows.items()}
     loop = Loop(rs=arrays["rs"], cs=CS, cp=arrays["cp"], cint=CINT, cl=arrays["cl"], gm=arrays["gm"])
