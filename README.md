@@ -39,7 +39,9 @@ runs the kit's KLayout deck and Magic's full DRC, Magic extraction with netgen
 LVS, R+C extraction, the LEF check and the ngspice benches over corners and
 mismatch. Its last line gives the verdict, and only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
-is on the open list `signoff/pending`.
+is on the open list `signoff/pending`. `make test` runs two configurations:
+`signoff/primitives.toml` for the Release 1 library and
+`signoff/integrator.toml` for the integrator cells drawn so far.
 
 The layout and simulation tools (Magic, netgen, KLayout, ngspice) and the
 sky130A process kit under `$PDK_ROOT` come with the machine.
