@@ -469,28 +469,27 @@ def size_switches(vcmi, vcmo, vbref, folder):
     return switches
 
 
-def path_resistance(switches, path, corner, folder):
-    total = 0.0
-    for role in path:
-        switch = switches[role]
-        try:
-            table = tables.switch(switch.model, corner, folder)
-            total += table.ron(switch.volts, switch.width)
-        except tables.TableError as error:
-            raise SizingError(f"switch {role} at {corner}: {error}") from None
-    return total
-
-
-def switch_load(switches, roles, corner, folder):
-    """Capacitance that the named switches put on a node, off."""
+def _switch_sum(switches, roles, corner, folder, figure):
+    """Sum over the named switches of one switch-table figure, "ron" or "coff"."""
     total = 0.0
     for role in roles:
         switch = switches[role]
         try:
-            total += tables.switch(switch.model, corner, folder).coff(switch.volts, switch.width)
+            table = tables.switch(switch.model, corner, folder)
+            total += getattr(table, figure)(switch.volts, switch.width)
         except tables.TableError as error:
             raise SizingError(f"switch {role} at {corner}: {error}") from None
     return total
+
+
+def path_resistance(switches, path, corner, folder):
+    """Resistance of switches in series."""
+    return _switch_sum(switches, path, corner, folder, "ron")
+
+
+def switch_load(switches, roles, corner, folder):
+    """Capacitance that the named switches put on a node, off."""
+    return _switch_sum(switches, roles, corner, folder, "coff")
 
 
 # ----------------------------------------------------------------------

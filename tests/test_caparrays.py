@@ -2,11 +2,8 @@
 # test_caparrays.py   The caparrays command bench on small netlists
 # ----------------------------------------------------------------------
 
-import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -21,16 +18,7 @@ BENCH = ROOT / "benches" / "caparrays.py"
 
 
 def run(tmp_path, text, header=None, unset=()):
-    netlist = tmp_path / "cells.spice"
-    if text is not None:
-        netlist.write_text(text)
-    header_path = tmp_path / "header.spice"
-    header_path.write_text(cases.header("tt") if header is None else header)
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header_path))
-    for name in unset:
-        env.pop(name)
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return cases.run_bench(BENCH, tmp_path, text, header, unset, "cells.spice")
 
 
 def printed(result):

@@ -22,16 +22,7 @@ UNIT = cases.UNIT
 
 
 def run(tmp_path, text, header=None, unset=()):
-    netlist = tmp_path / "capbank.spice"
-    if text is not None:
-        netlist.write_text(text)
-    header_path = tmp_path / "header.spice"
-    header_path.write_text(mim_netlists.header("tt") if header is None else header)
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header_path))
-    for name in unset:
-        env.pop(name)
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    return mim_netlists.run_bench(BENCH, tmp_path, text, header, unset, "capbank.spice")
 
 
 def printed(result, name):

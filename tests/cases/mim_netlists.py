@@ -4,6 +4,8 @@
 
 import os
 import pathlib
+import subprocess
+import sys
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 CONTINUOUS = PDK / "libs.tech" / "combined" / "continuous"
@@ -83,3 +85,18 @@ def header(corner="tt"):
         ".temp 27",
         "",
     ])
+
+
+def run_bench(bench, tmp_path, text, header_text=None, unset=(), netlist_name="cells.spice"):
+    """A command bench run as signoff runs it, on a netlist text and a header at tt."""
+    netlist = tmp_path / netlist_name
+    if text is not None:
+        netlist.write_text(text)
+    header_path = tmp_path / "header.spice"
+    header_path.write_text(header("tt") if header_text is None else header_text)
+    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header_path))
+    for name in unset:
+        env.pop(name)
+    root = pathlib.Path(__file__).resolve().parents[2]
+    return subprocess.run([sys.executable, str(bench)], cwd=root, env=env,
+                          capture_output=True, text=True, timeout=60)
