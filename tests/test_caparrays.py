@@ -164,16 +164,10 @@ def test_empty_netlist_fails(tmp_path):
     assert "empty" in failed(run(tmp_path, "\n  \n"))
 
 
-@pytest.mark.parametrize("text", [
-    "this is not a netlist\n",
-    "\x00\x01\x02 binary\n",
-    cases.netlist().replace(".ends capmim_array_l", ""),
-    cases.netlist().replace("Cv0 ta vss 2.5e-15", "Cv0 ta vss two_femtofarads"),
-    cases.netlist().replace("Cv0 ta vss 2.5e-15", "Cv0 ta vss"),
-    cases.netlist().replace("l=3.3 w=4.2", "w=4.2", 1),
-    cases.netlist().replace("Cv0 ta vss 2.5e-15", "M1 ta ba vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
-    cases.netlist().replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", 1),
-], ids=["words", "binary", "no_ends", "bad_value", "short_line", "no_length", "transistor", "other_model"])
+GARBLED = cases.garbled(cases.netlist(), "capmim_array_l", "Cv0 ta vss 2.5e-15", "ta ba")
+
+
+@pytest.mark.parametrize("text", list(GARBLED.values()), ids=list(GARBLED))
 def test_garbled_netlist_fails(tmp_path, text):
     failed(run(tmp_path, text))
 

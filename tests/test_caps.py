@@ -167,16 +167,10 @@ def test_empty_netlist_fails(tmp_path):
     assert "empty" in failed(run(tmp_path, "\n  \n"))
 
 
-@pytest.mark.parametrize("text", [
-    "this is not a netlist\n",
-    "\x00\x01\x02 binary\n",
-    cases.netlist().replace(".ends capbank", ""),
-    cases.netlist().replace("Cv0 csin_p vss 6.5e-15", "Cv0 csin_p vss six_femtofarads"),
-    cases.netlist().replace("Cv0 csin_p vss 6.5e-15", "Cv0 csin_p vss"),
-    cases.netlist().replace("l=3.3 w=4.2", "w=4.2", 1),
-    cases.netlist().replace("Cv0 csin_p vss 6.5e-15", "M1 csin_p sum_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
-    cases.netlist().replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", 1),
-], ids=["words", "binary", "no_ends", "bad_value", "short_line", "no_length", "transistor", "other_model"])
+GARBLED = mim_netlists.garbled(cases.netlist(), "capbank", "Cv0 csin_p vss 6.5e-15", "csin_p sum_p")
+
+
+@pytest.mark.parametrize("text", list(GARBLED.values()), ids=list(GARBLED))
 def test_garbled_netlist_fails(tmp_path, text):
     failed(run(tmp_path, text))
 

@@ -100,3 +100,22 @@ def run_bench(bench, tmp_path, text, header_text=None, unset=(), netlist_name="c
     root = pathlib.Path(__file__).resolve().parents[2]
     return subprocess.run([sys.executable, str(bench)], cwd=root, env=env,
                           capture_output=True, text=True, timeout=60)
+
+
+def garbled(text, cell, value_line, nodes):
+    """Broken copies of a bench's netlist, {case: text}, that every capacitor bench must fail.
+
+    value_line is one wiring capacitor line of ``text`` as 'Cname a b value';
+    nodes are two of its nets, for a transistor put in its place.
+    """
+    name, one, other, _ = value_line.split()
+    return {
+        "words":       "this is not a netlist\n",
+        "binary":      "\x00\x01\x02 binary\n",
+        "no_ends":     text.replace(f".ends {cell}", ""),
+        "bad_value":   text.replace(value_line, f"{name} {one} {other} some_femtofarads"),
+        "short_line":  text.replace(value_line, f"{name} {one} {other}"),
+        "no_length":   text.replace("l=3.3 w=4.2", "w=4.2", 1),
+        "transistor":  text.replace(value_line, f"M1 {nodes} vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
+        "other_model": text.replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", 1),
+    }
