@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import functools
 import pathlib
 import sys
 
 from brasc.cells.capbank import capbank
+from brasc.cells.cmfb import cmfb_sc
+from brasc.cells.integrator import integrator1
 from brasc.cells.ota import ota
 from brasc.cells.switch import sizes as switch_sizes, switch_n
 from brasc.layout import gds
@@ -32,10 +35,14 @@ CELLS = {
     **{f"switch_n_{size.role}": (switch_n, size) for size in switch_sizes()},
     "capbank": (capbank, "trimmed"),
     "ota":     (ota, None),
+    "cmfb_sc": (cmfb_sc, None),
+    "integrator1": (integrator1, None),
 }
 
 
+@functools.cache
 def make(name):
+    """The cell of a listed name; cells are frozen, so each is made once per process."""
     function, size = CELLS[name]
     return function() if size is None else function(size)
 

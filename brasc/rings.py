@@ -42,11 +42,12 @@ STACK = (
     ("mcon",  ("li1",),         "met1"),
     ("via",   ("met1",),        "met2"),
     ("via2",  ("met2",),        "met3"),
+    ("via3",  ("met3",),        "met4"),
 )
-CONDUCTORS = ("ptap", "ntap", "li1", "met1", "met2", "met3")
-LABELLED   = ("li1", "met1", "met2", "met3")
+CONDUCTORS = ("ptap", "ntap", "li1", "met1", "met2", "met3", "met4")
+LABELLED   = ("li1", "met1", "met2", "met3", "met4")
 DRAWN      = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2",
-              "via2", "met3", "capm", "pnp", "nsdm", "psdm")
+              "via2", "met3", "via3", "met4", "capm", "pnp", "nsdm", "psdm")
 STRAPS     = ("li1", "met1")
 
 
@@ -119,6 +120,9 @@ def _layers(layout, top):
     nwell = layers["nwell"]
     layers["ptap"] = (layers["tap"] & layers["psdm"]) - nwell
     layers["ntap"] = layers["tap"] & layers["nsdm"] & nwell
+
+    # a via3 on capm reaches the MIM's top plate, not the met3 bottom plate under it
+    layers["via3"] = layers["via3"] - layers["capm"]
 
     # tap pieces that touch only at a corner are not one ring
     for name in ("ptap", "ntap"):
@@ -562,7 +566,7 @@ whatever else encloses the devices. Give --ring once per ring; two rings on
 one net are declared twice.
 
 Net names come from the top cell's text labels on the label purpose of li1,
-met1, met2 and met3 (67/5, 68/5, 69/5, 70/5).
+met1, met2, met3 and met4 (67/5, 68/5, 69/5, 70/5, 71/5).
 
 --supply NET,NET names the supply ports. Without it the nets of the --ring
 declarations are taken as the supply ports, which leaves the supply rule

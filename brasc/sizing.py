@@ -418,6 +418,7 @@ ROLES = {
     "input":     "vin",
     "sample":    "vcmi",
     "refp":      "vrefp",
+    "dac":       "vrefp",
     "transfer":  "vcmi",
     "refn":      "vrefn",
     "reset_in":  "vcmi",
@@ -427,7 +428,15 @@ ROLES = {
     "cmfb_out":  "vout",
     "cmfb_ctrl": "vbref",
 }
-PATHS = (("input", "sample"), ("refp", "transfer"), ("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
+PATHS = (("input", "sample"), ("refp", "dac", "transfer"), ("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
+
+# The reference path in phase 2: the DAC switch that dp or dn closes, the
+# input-side switch on phi2d, and the transfer switch.
+REFERENCE_PATH = ("refp", "dac", "transfer")
+
+# The CMFB switches carry Cm alone and are sized against it.  Their channel
+# charge lands on Cm and on vcmfb, so they are kept no wider than that.
+CMFB_PATHS = (("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
 
 # nfet_01v8 gives way to nfet_01v8_lvt only where it would need this much more width
 LVT_RATIO   = 3.0
@@ -456,12 +465,13 @@ def size_switches(vcmi, vcmo, vbref, folder):
 
     widths = {}
     for path in PATHS:
-        for role, width in zip(path, split_path([units[role] for role in path])):
+        budget = SWITCH_LIMIT / (CM if path in CMFB_PATHS else CS)
+        for role, width in zip(path, split_path([units[role] for role in path], budget)):
             widths[role] = width
 
-    # refn shares transfer's path; the reset switches take the whole budget alone
+    # refn shares the dac and transfer switches; the reset switches take the whole budget alone
     budget = SWITCH_LIMIT / CS
-    widths["refn"] = units["refn"] / (budget - units["transfer"] / widths["transfer"])
+    widths["refn"] = units["refn"] / (budget - sum(units[role] / widths[role] for role in ("dac", "transfer")))
     for role in ("reset_in", "reset_out"):
         widths[role] = units[role] / budget
 
@@ -560,7 +570,7 @@ def drain_junction(corner, folder):
 
 def loop_at(ota, switches, corner, folder):
     summing, output = loads(ota, switches, corner, folder)
-    rs = path_resistance(switches, ("refp", "transfer"), corner, folder)
+    rs = path_resistance(switches, REFERENCE_PATH, corner, folder)
     return Loop(rs=rs, cs=CS, cp=summing, cint=CINT, cl=output, gm=ota.points[corner]["pair"].gm)
 
 
@@ -652,7 +662,7 @@ def search(switches, folder):
             points = base.points[corner.name]
             fixed_sum, fixed_out = fixed_loads(switches, corner.name, folder)
             drain = drains(points, base.widths, corner.name, folder)
-            rows["rs"].append(np.full(len(currents), path_resistance(switches, ("refp", "transfer"),
+            rows["rs"].append(np.full(len(currents), path_resistance(switches, REFERENCE_PATH,
                                                                     corner.name, folder)))
             rows["cp"].append(points["pair"].cgg * factors + fixed_sum)
             rows["cl"].append(drain * factors + fixed_out)
@@ -992,12 +1002,9 @@ def result():
 
 
 def switch_sizes():
-    """(role, width in nm, fingers) of every nfet_01v8 switch, for the switch_n cells."""
-    found = []
-    for switch in result().switches.values():
-        if switch.model == "nfet_01v8":
-            found.append((switch.role, round(switch.width * 1000), switch.fingers))
-    return found
+    """(role, model, width in nm, fingers) of every switch, for the switch_n cells."""
+    return [(switch.role, switch.model, round(switch.width * 1000), switch.fingers)
+            for switch in result().switches.values()]
 
 
 # ----------------------------------------------------------------------
@@ -1060,27 +1067,30 @@ def report(found):
     parts.append(f"Each switch is sized at ss, -40 C, with its gate at 1.62 V and at its own node voltage, "
                  f"so that the switches in series with Cs in one phase stay under "
                  f"{SWITCH_LIMIT / CS / 1000:.2f} kohm, which times Cs is {SWITCH_LIMIT * 1e12:.0f} ps, "
-                 f"a quarter of T/10. "
-                 f"Two switches in series share the budget with widths in proportion to the square "
+                 f"a quarter of T/10. In phase 2 the reference reaches Cs through three switches: the "
+                 f"DAC switch that dp or dn closes, the input-side switch on phi2d and the transfer "
+                 f"switch. Switches in series share the budget with widths in proportion to the square "
                  f"root of their unit resistance, which gives the least total width. nfet_01v8_lvt "
                  f"replaces nfet_01v8 only where nfet_01v8 would need more than {LVT_RATIO:g} times "
-                 f"its width, and the reason is given.\n")
+                 f"its width, and the reason is given.\n\n"
+                 f"The CMFB switches carry Cm alone, so their paths are held to the same "
+                 f"{SWITCH_LIMIT * 1e12:.0f} ps with Cm, and most come out at the least width. Their "
+                 f"channel charge lands on Cm and on vcmfb, where it sets the output common mode: in a "
+                 f"trial on the extracted ota, switches sized against Cs left the common mode about "
+                 f"30 mV under VCMO, and switches of the least width about 1 mV under it.\n")
     rows = []
     for switch in found.switches.values():
         resistance = tables.switch(switch.model, SWITCH_CORNER, found.folder).ron(switch.volts, switch.width)
         rows.append((switch.role, switch.node, f"{switch.volts:.3f}", switch.model, f"{switch.width:.2f}",
                      switch.fingers, f"{resistance / 1000:.2f}", switch.reason or "-"))
     parts.append(_table(("Role", "Node", "V", "Model", "W um", "Fingers", "R kohm", "Reason"), rows) + "\n")
-    parts.append("The series paths come out as follows at ss -40 C.\n")
+    parts.append("The series paths come out as follows at ss -40 C, each with the capacitor it charges.\n")
     rows = []
-    for path in PATHS:
+    for path in PATHS + (("refn", "dac", "transfer"), ("reset_in",), ("reset_out",)):
         total = path_resistance(found.switches, path, SWITCH_CORNER, found.folder)
-        rows.append((" + ".join(path), f"{total / 1000:.2f}", f"{total * CS * 1e12:.0f}"))
-    for role in ("refn", "reset_in", "reset_out"):
-        partner = ("refn", "transfer") if role == "refn" else (role,)
-        total = path_resistance(found.switches, partner, SWITCH_CORNER, found.folder)
-        rows.append((" + ".join(partner), f"{total / 1000:.2f}", f"{total * CS * 1e12:.0f}"))
-    parts.append(_table(("Path", "R kohm", "R Cs ps"), rows) + "\n")
+        capacitor, name = (CM, "Cm") if path in CMFB_PATHS else (CS, "Cs")
+        rows.append((" + ".join(path), f"{total / 1000:.2f}", name, f"{total * capacitor * 1e12:.0f}"))
+    parts.append(_table(("Path", "R kohm", "With", "R C ps"), rows) + "\n")
 
     parts.append(_title(3, "Feedback factor and loop time constant"))
     parts.append("In phase 2 the summing node carries the pair's gate, the capbank plates, the off "

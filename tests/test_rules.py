@@ -101,6 +101,12 @@ def test_npc_enclosure_matches_magic_output_rule():
     assert int(first_grow) == sky130.NPC_ENCLOSURE
 
 
+def test_lvtn_enclosure_matches_magic_output_rule():
+    block = _output_block(MAGIC_TECH.read_text(), "layer LVTN  pfetlvt,nfetlvt,mvvar,mvnnfet,nnfet,nsonos,"
+                                                  "*pdiodelvt,*ndiodelvt,*nndiode")
+    assert int(re.search(r"grow (\d+)", block).group(1)) == sky130.LVTN_ENCLOSURE
+
+
 def test_a_wrong_value_is_caught():
     assert 205 not in magic_values("poly.7", _magic_statements())
 

@@ -5,7 +5,8 @@
 the same code: one pattern, dummy ring, vss mesh and shielded tracks.  Each
 half's Cs is one unit and its Cint five, so g1 = 0.2.  Top plates are the
 charge-summing side, so Cs runs from csin (bottom) to csout (top) and Cint
-from sum (top) to out (bottom).
+from sum (top) to out (bottom).  Every plate bus runs on up its own column
+between shields to the top edge, where integrator1 meets it.
 """
 
 from brasc.primitives import capmim
@@ -32,7 +33,7 @@ TRACKS = {
 
 def size(tracks="trimmed"):
     """The bank's ArraySize with full or trimmed slot tracks."""
-    return ArraySize("capbank", PATTERN, CAPACITORS, "1:5, 1:5", PORTS, TRACKS[tracks])
+    return ArraySize("capbank", PATTERN, CAPACITORS, "1:5, 1:5", PORTS, TRACKS[tracks], escape=True)
 
 
 def capbank(tracks="trimmed"):

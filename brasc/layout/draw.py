@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 from brasc.layout import sky130
-from brasc.layout.shapes import Cell, CellError, Device, Label, Pin, Rect, Ring
+from brasc.layout.shapes import Cell, CellError, Device, Instance, Label, Pin, Rect, Ring, transform
 
 GRID = sky130.GRID
 R = sky130.rule
@@ -59,6 +59,7 @@ class Drawing:
         self.rings = []
         self.parameters = []
         self.labels = []
+        self.instances = []
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
@@ -83,8 +84,28 @@ class Drawing:
     def parameter(self, key, value):
         self.parameters.append((key, value))
 
+    def instance(self, name, cell, x, y, orientation="R0", **nets):
+        """Place a child cell; its rings and inner-net labels join this cell's under its net names."""
+        placed = Instance(name, cell, x, y, orientation, tuple(nets.items()))
+        self.instances.append(placed)
+        for ring in cell.rings:
+            x0, y0, x1, y1 = ring.outer
+            box = transform(Rect("tap", x0, y0, x1, y1), placed).box
+            self.rings.append(Ring(ring.implant, nets.get(ring.net, ring.net), box, ring.width))
+        for label in cell.labels:
+            self.labels.append(Label(label.net, transform(label.rect, placed)))
+        return placed
+
+    def flat_rects(self):
+        """Own rectangles and every placed child's, in this drawing's frame."""
+        rects = list(self.rects)
+        for placed in self.instances:
+            rects += [transform(rect, placed) for rect in placed.cell.flat_rects()]
+        return rects
+
     def bbox(self, layers=None):
-        return box_union(rect.box for rect in self.rects if layers is None or rect.layer in layers)
+        rects = self.flat_rects() if self.instances else self.rects
+        return box_union(rect.box for rect in rects if layers is None or rect.layer in layers)
 
     def cell(self):
         """The finished cell, moved so that its bounding box starts at the origin."""
@@ -96,7 +117,9 @@ class Drawing:
                            (ring.outer[0] + dx, ring.outer[1] + dy, ring.outer[2] + dx, ring.outer[3] + dy),
                            ring.width) for ring in self.rings)
         labels = tuple(Label(label.net, label.rect.moved(dx, dy)) for label in self.labels)
-        return Cell(self.name, rects, tuple(self.devices), pins, (), rings, tuple(self.parameters), labels)
+        instances = tuple(Instance(placed.name, placed.cell, placed.x + dx, placed.y + dy, placed.orientation,
+                                   placed.nets) for placed in self.instances)
+        return Cell(self.name, rects, tuple(self.devices), pins, instances, rings, tuple(self.parameters), labels)
 
 
 # ----------------------------------------------------------------------

@@ -180,7 +180,7 @@ class Cell:
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise CellError(f"cell {self.name}: duplicate device or instance name {repeated[0]!r}")
-        drawn = {rect for rect in self.rects}
+        drawn = set(self.flat_rects())
         for pin in self.pins:
             if pin.rect not in drawn:
                 raise CellError(f"cell {self.name}: pin {pin.net} is not on a drawn {pin.rect.layer} shape")

@@ -170,6 +170,9 @@ NPC_ENCLOSURE = 100
 # Implant enclosure of diffusion and tap, the butted-junction extension
 IMPLANT_ENCLOSURE = RULES["psd.5a"].value
 
+# lvtn round an lvt gate, as Magic grows it on GDS output (lvtn.4b)
+LVTN_ENCLOSURE = 180
+
 
 def rule(name):
     try:

@@ -97,6 +97,7 @@ class ArraySize:
     ratio:      str
     ports:      tuple = ()      # pin order; empty: each top and bottom in turn, then vss
     trim:       Trim  = None    # None: every slot track spans the array
+    escape:     bool  = False   # each bus runs on up its column to the top edge, pinned there
 
 
 # A row gap has one slot for the row below it and one for the row above, so
@@ -475,9 +476,13 @@ def draw_array(name, size):
     order = size.ports or tuple(net for c in size.capacitors for net in (c.top, c.bottom)) + (VSS,)
     if sorted(order) != sorted(list(buses) + [VSS]):
         raise CellError(f"{drawing.name}: ports {' '.join(order)} are not the array's nets")
+    top_edge = drawing.bbox()[3]
     for net in order:
         if net == VSS:
             drawing.pin(VSS, ring["bottom"], "inout", "ground")
+        elif size.escape:
+            bus = buses[net]
+            drawing.pin(net, drawing.add(bus.layer, bus.x0, bus.y1, bus.x1, top_edge))
         else:
             drawing.pin(net, buses[net])
 

@@ -3,13 +3,18 @@
 # ----------------------------------------------------------------------
 
 from brasc.layout import sky130
-from brasc.layout.draw import cut_positions, grow, snap
+from brasc.layout.draw import grow, snap
 from brasc.layout.shapes import CellError
 
 R = sky130.rule
 
 # contact in the middle, licon.5c of tap either side
 RING_WIDTH = R("licon.1") + 2 * R("licon.5c")
+
+# Ring contacts stand 0.9 um apart, inside ring.1.  At the cut rules'
+# least pitch every cut became a node of the full RC extraction, and the
+# vss network of the OTA alone held 14,000 resistors.
+RING_PITCH = 900
 
 
 def sides(outer, width):
@@ -23,15 +28,26 @@ def sides(outer, width):
     }
 
 
+def spread(start, stop, size, pitch):
+    """Lower edges of cuts from ``start`` to ``stop``, end cuts at both ends, at most ``pitch`` apart."""
+    length = stop - start - size
+    if length < 0:
+        return []
+    steps = -(-length // pitch)
+    if steps == 0:
+        return [start]
+    return [start + snap(length * index // steps) for index in range(steps + 1)]
+
+
 def _cuts(drawing, layer, side, name, size, space, margin):
     """Cuts along one side; left and right stop short of the corners."""
     x0, y0, x1, y1 = side
     if name in ("bottom", "top"):
-        xs = cut_positions(x0 + margin, x1 - margin, size, space)
+        xs = spread(x0 + margin, x1 - margin, size, RING_PITCH)
         ys = [snap(y0 + (y1 - y0 - size) // 2)]
     else:
         xs = [snap(x0 + (x1 - x0 - size) // 2)]
-        ys = cut_positions(y0 + (x1 - x0) + space, y1 - (x1 - x0) - space, size, space)
+        ys = spread(y0 + (x1 - x0) + space, y1 - (x1 - x0) - space, size, RING_PITCH)
     if not xs or not ys:
         raise CellError(f"{drawing.name}: the {name} side of a ring is too short for a {layer} cut")
     for x in xs:

@@ -40,10 +40,10 @@ ROW_LENGTHS = {"s": 5000, "m": 20000, "l": 60000}
 # Guard rings
 # ----------------------------------------------------------------------
 
-def _well_ring(drawing, core):
-    """n+ ring on vdd in an annular n-well whose hole is ``core``."""
+def well_ring(drawing, core, net="vdd"):
+    """n+ ring in an annular n-well whose hole is ``core``."""
     inner = grow(core, WELL_ENCLOSURE)
-    metal = draw_ring(drawing, "n", "vdd", inner)
+    metal = draw_ring(drawing, "n", net, inner)
     outer = grow(inner, RING_WIDTH + WELL_ENCLOSURE)
 
     # four bars, so the core stays p-substrate
@@ -63,12 +63,12 @@ def guardring(size_name):
         metal = draw_ring(drawing, "p", "vss", core)
         drawing.pin("vss", metal["bottom"], "inout", "ground")
     elif size.kind == "n":
-        metal = _well_ring(drawing, core)
+        metal = well_ring(drawing, core)
         drawing.pin("vdd", metal["bottom"], "inout", "power")
     else:
         inner = draw_ring(drawing, "p", "vss", core)
         p_outer = grow(core, RING_WIDTH)
-        outer = _well_ring(drawing, grow(p_outer, R("difftap.11") + 20))
+        outer = well_ring(drawing, grow(p_outer, R("difftap.11") + 20))
         drawing.pin("vdd", outer["bottom"], "inout", "power")
         drawing.pin("vss", inner["bottom"], "inout", "ground")
 

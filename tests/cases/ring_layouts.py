@@ -125,12 +125,12 @@ def outermost(cell):
 
 
 def delete_side(cell, side, ring=None):
-    """The cell with one side of a declared ring deleted, by default its outermost."""
+    """The cell, flattened, with one side of a declared ring deleted, by default its outermost."""
     ring = ring or outermost(cell)
     x0, y0, x1, y1 = guard.sides(ring.outer, ring.width)[side]
-    rects = tuple(rect for rect in cell.rects
+    rects = tuple(rect for rect in cell.flat_rects()
                   if not (x0 <= rect.x0 and y0 <= rect.y0 and rect.x1 <= x1 and rect.y1 <= y1))
-    return dataclasses.replace(cell, rects=rects)
+    return dataclasses.replace(cell, rects=rects, instances=())
 
 
 def with_shape(cell, layer, box, implant=None):
