@@ -45,7 +45,8 @@ CAPACITORS = (
     ("CM_N", "cmt_n", "cmb_n"),
 )
 
-NORTH = ("cmt_p", "cmb_p", "vcmo", "vbref", "voutp", "voutn", "vcmfb", "cmb_n", "cmt_n", "vdd")
+# each output between its own side's Cm plates, vcmfb as far from one as the other
+NORTH = ("cmt_p", "voutp", "cmb_p", "vbref", "vcmfb", "vcmo", "cmb_n", "voutn", "cmt_n", "vdd")
 SOUTH = ("phi1", "phi2")
 
 MARGIN     = 4000         # each end of the row, kept for the risers of the cell outside

@@ -2,22 +2,26 @@
 # integrator.py   First integrator laid out whole in one column
 # ----------------------------------------------------------------------
 """From the bottom up: capbank, the gate tracks, one row of the fifteen
-switches, the signal tracks, cmfb_sc, a short channel, and the OTA.
+switches, the signal tracks, cmfb_sc, the upper tracks and the OTA.
 
-The capbank's plate buses leave its top edge and rise in met3 to the
-signal tracks.  Nets reach the OTA in met4 drawn straight over it, which
-has no met4, and drop to their pins through via stacks at clear places.
+The capbank's plate buses leave its top edge in two met2 bundles, each
+bus between vss shields as inside the bank.  The summing-node and output
+buses run on up their bundles to the upper tracks; the others end on
+the signal tracks.  On those tracks every summing-node and Cs top-plate
+track lies between vss tracks.  Nets reach the OTA in met4 drawn over
+it, which has no met4, and drop to their pins through via stacks.
+
 The p half's summing node is the OTA's vinp and its output the OTA's
 voutn, so the block's voutp follows its vinp.
 """
 
 from brasc.cells.capbank import capbank
-from brasc.cells.cmfb import cmfb_sc
+from brasc.cells.cmfb import MARGIN as CMFB_MARGIN, cmfb_sc
 from brasc.cells.ota import ota
 from brasc.cells.switch import for_role, place_row
 from brasc.layout import sky130
 from brasc.layout.draw import Drawing, grow, snap
-from brasc.layout.route import WIDTH, Channel, Keepout, free_x, pad_box, stack, wire
+from brasc.layout.route import SHIELD, WIDTH, Channel, Keepout, free_x, pad_box, stack, wire
 from brasc.layout.shapes import CellError, Rect, transform
 from brasc.primitives.guard import RING_WIDTH, draw_ring
 
@@ -26,14 +30,15 @@ R = sky130.rule
 PORTS = ("vinp", "vinn", "vrefp", "vrefn", "dp", "dn", "vcmi", "vcmo", "voutp", "voutn", "ibias",
          "phi1", "phi1d", "phi2", "phi2d", "rst", "vdd", "vss")
 
-# switches left to right: (instance, role, d, s, g)
+# switches left to right: (instance, role, d, s, g); no Cs top plate or
+# summing node of one half stands next to a riser of the other half
 SWITCHES = (
-    ("sample_p",   "sample",    "csout_p", "vcmi",  "phi1"),
-    ("transfer_p", "transfer",  "csout_p", "sum_p", "phi2"),
     ("reset_p",    "reset_in",  "sum_p",   "vcmi",  "rst"),
-    ("reset_n",    "reset_in",  "sum_n",   "vcmi",  "rst"),
-    ("transfer_n", "transfer",  "csout_n", "sum_n", "phi2"),
+    ("transfer_p", "transfer",  "csout_p", "sum_p", "phi2"),
+    ("sample_p",   "sample",    "csout_p", "vcmi",  "phi1"),
     ("sample_n",   "sample",    "csout_n", "vcmi",  "phi1"),
+    ("transfer_n", "transfer",  "csout_n", "sum_n", "phi2"),
+    ("reset_n",    "reset_in",  "sum_n",   "vcmi",  "rst"),
     ("reset_o",    "reset_out", "voutp",   "voutn", "rst"),
     ("input_p",    "input",     "csin_p",  "vinp",  "phi1d"),
     ("dac_p",      "dac",       "csin_p",  "dac_p", "phi2d"),
@@ -46,30 +51,42 @@ SWITCHES = (
 )
 
 GATES  = ("phi1", "phi1d", "phi2", "phi2d", "dp", "dn", "rst")
-SIGNAL = ("csout_p", "csout_n", "sum_p", "sum_n", "vcmi", "voutp", "voutn", "phi1", "phi2", "vcmo",
-          "ibias", "csin_p", "csin_n", "dac_p", "dac_n", "vinp", "vinn", "vrefp", "vrefn")
-UPPER  = ("sum_p", "sum_n", "voutp", "voutn", "vcmfb", "vbref", "ibias", "vdd")
+SIGNAL = (SHIELD, "csout_p", SHIELD, "sum_p", SHIELD, "sum_n", SHIELD, "csout_n", SHIELD,
+          "csin_p", "dac_p", "vinp", "vcmi", "voutp", SHIELD, "voutn", "vinn", "dac_n", "csin_n",
+          "vrefp", "vrefn", "vcmo", "ibias", "phi1", "phi2")
+UPPER  = (SHIELD, "sum_p", SHIELD, "sum_n", SHIELD, "voutp", "ibias", "vdd", "voutn", SHIELD, "vbref", "vcmfb")
 
-# capbank ports and the metal each leaves its top edge in
-BANK_PORTS = ("csin_p", "csout_p", "sum_p", "out_p", "csin_n", "csout_n", "sum_n", "out_n")
-BANK_NETS  = {"out_p": "voutp", "out_n": "voutn"}
+# capbank ports, and the block nets of the two output plates
+BANK_NETS = {"out_p": "voutp", "out_n": "voutn"}
+THROUGH   = ("sum_p", "sum_n", "voutp", "voutn")   # buses that run on to the upper tracks
 
-# ports on the block's left edge; the rest leave on the right
+# gate ports leave on the block's left edge, the others on its right
 LEFT = GATES
 
-SWITCH_GAP = 105
-GAP        = 600          # between a block and the nearest track centre less half a pitch
-ZONE       = (9500, 45500)   # the switch row's span over the capbank, clear of its plate risers
-
-
-def cmfb_margin():
-    """Width of the margin at each end of cmfb_sc's tracks that its own risers leave."""
-    from brasc.cells.cmfb import MARGIN
-    return MARGIN - 400
+SWITCH_GAP  = 105
+GAP         = 600         # a block to the nearest track centre, less half a pitch
+ZONE_START  = 9500        # the switch row from the capbank's left edge, clear of the west bundle
+CLOCK_SIDE  = 1000        # phi1 and phi2 rise this far outside the capbank, far from its buses
+BUNDLE      = 400         # width of a bus or shield in a bundle
 
 
 def _pins(cell, x=0, y=0):
     return {pin.net: pin.rect.moved(x, y) for pin in cell.pins}
+
+
+def bundles(bank, bank_x):
+    """The capbank's bus columns and shield columns at its top edge: [(x centre, net)], west then east."""
+    pins = _pins(bank, bank_x)
+    columns = []
+    for side in (("sum_n", "csout_n", "sum_p", "csout_p"), ("csin_p", "out_p", "csin_n", "out_n")):
+        centres = [(pins[port].x0 + pins[port].x1) // 2 for port in side]
+        pitch = (centres[-1] - centres[0]) // (len(centres) - 1)
+        if any(b - a != pitch for a, b in zip(centres, centres[1:])):
+            raise CellError("integrator1: the capbank buses of one side do not stand on one pitch")
+        columns.append((centres[0] - pitch // 2, SHIELD))
+        for centre, port in zip(centres, side):
+            columns += [(centre, BANK_NETS.get(port, port)), (centre + pitch // 2, SHIELD)]
+    return columns
 
 
 def integrator1():
@@ -78,37 +95,18 @@ def integrator1():
     width = max(cell.bbox()[2] for cell in (bank, cmfb, amp))
     centre = width // 2
 
-    # ---- capbank, gate tracks and the switch row ----------------------------
+    # ---- capbank, gate tracks, switch row and signal tracks ---------------
     bank_x = snap(centre - bank.bbox()[2] // 2)
     drawing.instance("bank", bank, bank_x, 0, **{port: BANK_NETS.get(port, port) for port in bank.ports})
     bank_top = bank.bbox()[3]
     keepout = Keepout(drawing.flat_rects())
-    gates = Channel(drawing, keepout, bank_top + GAP, GATES)
+    gates = Channel(drawing, keepout, bank_top + 2 * GAP, GATES)
     row_y = gates.far + GAP
-
-    # The row's tallest cell sets where the signal tracks start, so the row
-    # is measured before the channel that its risers land on exists.
     row_height = max(for_role(role).bbox()[3] for _, role, *_ in SWITCHES)
-    signal_edge = row_y + row_height + GAP
-    signal = Channel(drawing, keepout, signal_edge, SIGNAL)
-    row_right, _ = place_row(drawing, keepout, SWITCHES, bank_x + ZONE[0], row_y, SWITCH_GAP, signal, gates)
-    if row_right > bank_x + ZONE[1]:
-        raise CellError(f"integrator1: the switch row ends at {row_right} nm, past its zone")
+    signal = Channel(drawing, keepout, row_y + row_height + GAP, SIGNAL)
+    row_right, _ = place_row(drawing, keepout, SWITCHES, bank_x + ZONE_START, row_y, SWITCH_GAP, signal, gates)
 
-    # capbank plates rise from its top edge to the signal tracks
-    for port in BANK_PORTS:
-        rect = _pins(bank, bank_x)[port]
-        x, y = (rect.x0 + rect.x1) // 2, rect.y1 - 250
-        low = "met2" if rect.layer == "met2" else "met3"
-        pads = stack(drawing, x, y, low, "met4" if low == "met3" else "met3", keepout, land=low == "met2")
-        signal.riser(BANK_NETS.get(port, port), x, y, [pads["met3"].box])
-
-    # phi1 and phi2 rise from the gate tracks beside the row, to reach cmfb_sc
-    for net, x in (("phi1", bank_x + ZONE[0] - 1300), ("phi2", row_right + 800)):
-        pads = gates.tap(net, x)
-        signal.riser(net, x, gates.y(net), [pads["met3"].box])
-
-    # ---- cmfb_sc and the channel above it ---------------------------------
+    # cmfb_sc and the upper tracks above it
     cmfb_x = snap(centre - cmfb.bbox()[2] // 2)
     cmfb_y = signal.far + GAP
     placed = drawing.instance("cmfb", cmfb, cmfb_x, cmfb_y, **{port: port for port in cmfb.ports})
@@ -116,23 +114,61 @@ def integrator1():
         keepout.add(rect.layer, transform(rect, placed).box)
     tracks = _pins(cmfb, cmfb_x, cmfb_y)
     upper = Channel(drawing, keepout, cmfb_y + cmfb.bbox()[3] + GAP, UPPER)
+    columns = bundles(bank, bank_x)
+    if max(x for x, _ in columns[:9]) + BUNDLE > min(bank_x + ZONE_START, cmfb_x) or \
+            min(x for x, _ in columns[9:]) - BUNDLE < max(row_right, cmfb_x + cmfb.bbox()[2]):
+        raise CellError("integrator1: a capbank bundle runs into the switch row or cmfb_sc")
 
-    # risers landing in the margins of cmfb_sc, from below and from above
-    left = range(tracks["vcmo"].x0 + 400, tracks["vcmo"].x0 + cmfb_margin(), 10)
-    right = range(tracks["vcmo"].x1 - 400, tracks["vcmo"].x1 - cmfb_margin(), -10)
-    for channel, net, side in ((signal, "voutp", left), (signal, "vcmo", left), (signal, "phi1", left),
+    # ---- the two bundles ----------------------------------------------------
+    # East buses leave the bank in met4 and turn down to met2 just above it.
+    # Shields land on the bank's ring, buses on their tracks, and the
+    # through buses and the shields beside them run on to the upper tracks.
+    ring_top = next(ring.outer[3] for ring in bank.rings) - RING_WIDTH // 2
+    start = bank_top + 100
+    pins = _pins(bank, bank_x)
+    for index, (x, net) in enumerate(columns):
+        port = next((port for port in pins if BANK_NETS.get(port, port) == net and
+                     (pins[port].x0 + pins[port].x1) // 2 == x), None)
+        if port is None:
+            bottom = ring_top
+            stack(drawing, x, bottom, "met1", "met2", keepout)
+        elif pins[port].layer == "met4":
+            bottom = start
+            stack(drawing, x, bottom, "met2", "met4", keepout)
+        else:
+            bottom = pins[port].y1 - BUNDLE
+        through = net in THROUGH or (net == SHIELD and any(
+            other in THROUGH for _, other in columns[max(0, index - 1):index + 2]))
+        channel = upper if through else signal
+        name = _shield_for(channel) if net == SHIELD else net
+        top = channel.y(name)
+        wire(drawing, "met2", (x, bottom), (x, top), keepout, width=BUNDLE)
+        channel.tap(name, x, "met2")
+        if net in THROUGH:
+            signal.tap(net, x, "met2")
+
+    # ---- the clocks to cmfb_sc, beside the capbank --------------------------
+    for net, x in (("phi1", bank_x - CLOCK_SIDE), ("phi2", bank_x + bank.bbox()[2] + CLOCK_SIDE)):
+        pads = gates.tap(net, x)
+        signal.riser(net, x, gates.y(net), [pads["met3"].box])
+
+    # ---- risers into the margins of cmfb_sc, from below and from above -----
+    # outermost first: the clock, then the reference, then the output
+    inner = CMFB_MARGIN - 400
+    left = range(tracks["vcmo"].x0 + 400, tracks["vcmo"].x0 + inner, 10)
+    right = range(tracks["vcmo"].x1 - 400, tracks["vcmo"].x1 - inner, -10)
+    for channel, net, side in ((signal, "phi1", left), (signal, "vcmo", left), (signal, "voutp", left),
                                (upper, "vcmfb", left), (upper, "vdd", left),
-                               (signal, "voutn", right), (signal, "phi2", right), (upper, "vbref", right)):
+                               (signal, "phi2", right), (signal, "voutn", right), (upper, "vbref", right)):
         land = tracks[net]
         y = (land.y0 + land.y1) // 2
         x = channel.riser_clear(net, side, y)
         stack(drawing, x, y, "met3", "met4", keepout)
 
-    # signal nets that pass cmfb_sc on its left and right
-    for net, side in (("sum_n", -1), ("sum_p", -1), ("voutp", -1), ("ibias", -1), ("voutn", 1)):
-        start = cmfb_x - 600 if side < 0 else cmfb_x + cmfb.bbox()[2] + 600
-        x = signal.riser_clear(net, range(start, start + side * 20000, side * 10), upper.y(net))
-        upper.tap(net, x)
+    # ibias passes cmfb_sc on its left
+    start = cmfb_x - GAP
+    x = signal.riser_clear("ibias", range(start, start - 20000, -10), upper.y("ibias"))
+    upper.tap("ibias", x)
 
     # ---- OTA ------------------------------------------------------------------
     amp_x = snap(centre - amp.bbox()[2] // 2)
@@ -144,99 +180,105 @@ def integrator1():
     for rect in amp_rects:
         keepout.add(rect.layer, rect.box)
     amp_pins = _pins(amp, amp_x, amp_y)
-
     foot = amp_y - GAP // 2
-
-    def landing(net, pin, layer_low, candidates):
-        """A clear place on the pin for a stack up to met4, met4 down to the OTA's foot, a riser on."""
-        y = (pin.y0 + pin.y1) // 2
-        checks = []
-        for metal in ("met2", "met3"):
-            if sky130.METALS.index(metal) >= sky130.METALS.index(layer_low):
-                allowed = (pin.box,) if metal == layer_low else ()
-                checks.append((metal, lambda x, m=metal: pad_box(x, y, 500 if m == "met3" else 370), allowed))
-        track = upper.y(net)
-        half = WIDTH["met3"] // 2
-        path = [x for x in candidates
-                if keepout.clear("met3", (x - half, track - half, x + half, foot + half), keepout.own.get(net, []))]
-        x = free_x(amp_keepout, checks, path)
-        stack(drawing, x, y, layer_low, "met4", keepout, land=True)
-        wire(drawing, "met4", (x, y), (x, foot), keepout)
-        upper.riser(net, x, foot)
-        stack(drawing, x, foot, "met3", "met4", keepout)
-        return x
-
-    def span(pin, step=10):
-        return range(pin.x0 + 300, pin.x1 - 300, step)
-
     taken = []
 
-    def clear_of_taken(candidates):
-        return [x for x in candidates if all(abs(x - other) >= 800 for other in taken)]
-
-    for net, pin, low in (("voutp", amp_pins["voutn"], "met3"), ("voutn", amp_pins["voutp"], "met3"),
-                          ("vbref", amp_pins["vbref"], "met3")):
-        y = pin.y0 + 1000
-        x = (pin.x0 + pin.x1) // 2
-        stack(drawing, x, y, "met3", "met4", keepout)
+    def drop(net, x, y, low):
+        """met4 from a stack at (x, y) down to the OTA's foot and a riser on to the net's upper track."""
+        stack(drawing, x, y, low, "met4", keepout, land=low != "met3")
         wire(drawing, "met4", (x, y), (x, foot), keepout)
         upper.riser(net, x, foot)
         stack(drawing, x, foot, "met3", "met4", keepout)
         taken.append(x)
+
+    def clear_path(net, x):
+        half = WIDTH["met3"] // 2
+        riser = (x - half, upper.y(net) - half, x + half, foot + half)
+        return keepout.clear("met3", riser, keepout.own.get(net, [])) and \
+            all(abs(x - other) >= 1500 for other in taken)
+
+    def landing(net, pin, low, candidates):
+        """A clear place on a met1 or met2 pin for a stack up to met4, and its drop."""
+        y = (pin.y0 + pin.y1) // 2
+        checks = [(metal, lambda x, m=metal: pad_box(x, y, 500 if m == "met3" else 370),
+                   (pin.box,) if metal == low else ())
+                  for metal in ("met2", "met3") if sky130.METALS.index(metal) >= sky130.METALS.index(low)]
+        x = free_x(amp_keepout, checks, [x for x in candidates if clear_path(net, x)])
+        drop(net, x, y, low)
+
+    # The outputs leave their trunks sideways in met3, so that their met4
+    # stays apart from vbref's and the summing nodes'.
+    for net, pin, away in (("voutp", amp_pins["voutn"], -1), ("voutn", amp_pins["voutp"], 1)):
+        x0 = (pin.x0 + pin.x1) // 2
+        for y in range(pin.y1 - 1000, pin.y0 + 500, -100):
+            x1 = x0 + away * 3500
+            stub = (min(x0, x1) - 200, y - 200, max(x0, x1) + 200, y + 200)
+            if amp_keepout.clear("met3", stub, (pin.box,)) and clear_path(net, x1):
+                break
+        else:
+            raise CellError(f"integrator1: no clear met3 stub from the {net} trunk")
+        wire(drawing, "met3", (x0, y), (x1, y), keepout)
+        drop(net, x1, y, "met3")
+    vbref = amp_pins["vbref"]
+    drop("vbref", (vbref.x0 + vbref.x1) // 2, vbref.y0 + 500, "met3")
+
+    def span(pin):
+        return range(pin.x0 + 300, pin.x1 - 300, 10)
+
     for net, pin in (("sum_p", amp_pins["vinp"]), ("sum_n", amp_pins["vinn"]),
-                     ("vcmfb", amp_pins["vcmfb"]), ("ibias", amp_pins["ibias"])):
-        taken.append(landing(net, pin, "met2", clear_of_taken(span(pin))))
-    vdd_pin = amp_pins["vdd"]
-    taken.append(landing("vdd", vdd_pin, "met1", clear_of_taken(span(vdd_pin))))
+                     ("vcmfb", amp_pins["vcmfb"]), ("ibias", amp_pins["ibias"]), ("vdd", amp_pins["vdd"])):
+        landing(net, pin, pin.layer, span(pin))
 
-    upper_tracks = upper.draw()
-
-    # ---- outer ring, vss bridges and the ports ------------------------------
-    inner = grow(drawing.bbox(), 800)
-    ring = draw_ring(drawing, "p", "vss", inner)
-    outer = grow(inner, RING_WIDTH)
+    # ---- outer ring; tracks out to the ports and shields onto the ring ------
+    ring_inner = grow(drawing.bbox(), 800)
+    ring = draw_ring(drawing, "p", "vss", ring_inner)
+    outer = grow(ring_inner, RING_WIDTH)
     edge = (outer[0] - sky130.IMPLANT_ENCLOSURE, outer[2] + sky130.IMPLANT_ENCLOSURE)
     half = WIDTH["met4"] // 2
-    reach = {net: (edge[0] + half, max(gates.spans[net])) for net in GATES}
-    signal_reach = {}
-    for net in SIGNAL:
-        xs = signal.spans[net]
-        if net in PORTS and net not in LEFT:
-            signal_reach[net] = (min(xs), edge[1] - half)
-        else:
-            signal_reach[net] = (min(xs), max(xs))
-    gate_tracks = gates.draw(reach)
-    signal_tracks = signal.draw(signal_reach)
+    sides = (outer[0] + RING_WIDTH // 2, outer[2] - RING_WIDTH // 2)
+    drawn = {}
+    for channel in (gates, signal, upper):
+        reach = {}
+        for name, xs in channel.spans.items():
+            if name in channel.shields:
+                reach[name] = sides
+                for x in sides:
+                    stack(drawing, x, channel.y(name), "met1", "met4", keepout)
+            elif name in PORTS and channel is not upper and (channel is gates) == (name in LEFT):
+                reach[name] = (edge[0] + half, max(xs)) if name in LEFT else (min(xs), edge[1] - half)
+        drawn[channel] = channel.draw(reach)
 
     # each block's vss ring and the switch row's joined to the outer ring at both sides
-    row_ring = _pins(for_role("sample"), bank_x + ZONE[0], row_y)["vss"]
-    strips = [_pins(bank, bank_x, 0)["vss"], _pins(amp, amp_x, amp_y)["vss"],
-              row_ring, Rect("met1", row_ring.x0, row_ring.y0, row_right - row_ring.x0, row_ring.y1)]
-    for strip in strips[:3]:
+    row = _pins(for_role(SWITCHES[0][1]), bank_x + ZONE_START, row_y)["vss"]
+    row = Rect("met1", row.x0, row.y0, row_right - row.x0, row.y1)
+    for strip in (_pins(bank, bank_x)["vss"], _pins(amp, amp_x, amp_y)["vss"], row):
         drawing.add("met1", outer[0], strip.y0, strip.x0 + RING_WIDTH, strip.y1)
-    for strip in (strips[0], strips[1], strips[3]):
         drawing.add("met1", strip.x1 - RING_WIDTH, strip.y0, outer[2], strip.y1)
 
-    # cmfb_sc's p+ ring lies inside its n-well ring, so its joins cross in met2
+    # cmfb_sc's p+ ring lies inside its n-well ring, and the bundles and the
+    # ibias riser pass it, so its joins to the outer ring cross in met4
     vss = tracks["vss"]
-    for x_ring, x_out in ((vss.x0 + RING_WIDTH // 2, outer[0] + RING_WIDTH // 2),
-                          (vss.x1 - RING_WIDTH // 2, outer[2] - RING_WIDTH // 2)):
-        y = cmfb_y + cmfb.bbox()[3] // 2
+    y = cmfb_y + cmfb.bbox()[3] // 2
+    for x_ring, x_out in ((vss.x0 + RING_WIDTH // 2, sides[0]), (vss.x1 - RING_WIDTH // 2, sides[1])):
         for x in (x_ring, x_out):
-            stack(drawing, x, y, "met1", "met2", keepout)
-        wire(drawing, "met2", (x_ring, y), (x_out, y), keepout)
+            stack(drawing, x, y, "met1", "met4", keepout)
+        wire(drawing, "met4", (x_ring, y), (x_out, y), keepout)
 
-    pins = {net: rect for net, rect in {**signal_tracks, **gate_tracks}.items() if net in PORTS}
-    pins["vdd"] = amp_pins["vdd"]
-    pins["vss"] = ring["bottom"]
+    # ---- ports and labels --------------------------------------------------
+    ports = {**drawn[signal], **drawn[gates]}
+    ports["vdd"] = amp_pins["vdd"]
+    ports["vss"] = ring["bottom"]
     for net in PORTS:
         use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = "output" if net.startswith("vout") else "inout" if use != "signal" else "input"
-        drawing.pin(net, pins[net], direction, use)
-
-    # inner nets named for the benches' probes and the ring check
+        direction = "output" if net.startswith("vout") else "input" if use == "signal" else "inout"
+        drawing.pin(net, ports[net], direction, use)
     for net in ("sum_p", "sum_n", "csout_p", "csout_n", "csin_p", "csin_n", "dac_p", "dac_n"):
-        drawing.label(net, signal_tracks[net])
+        drawing.label(net, drawn[signal][net])
     for net in ("vcmfb", "vbref"):
-        drawing.label(net, upper_tracks[net])
+        drawing.label(net, drawn[upper][net])
     return drawing.cell()
+
+
+def _shield_for(channel):
+    """The shield track of a channel that bundle shields land on: the one nearest its edge."""
+    return channel.shields[0]

@@ -137,18 +137,36 @@ def free_x(keepout, checks, candidates):
 # ----------------------------------------------------------------------
 
 TRACK_PITCH = 800
+SHIELD      = "vss"
+
+
+def net_of(name):
+    """The net of a track name: SHIELD1 and SHIELD2 are both the shield net."""
+    return SHIELD if name.startswith(SHIELD) and name[len(SHIELD):].isdigit() else name
 
 
 class Channel:
-    """Horizontal met4 tracks, one per net, met3 risers landing on them by via3."""
+    """Horizontal met4 tracks, one per net, met3 risers landing on them by via3.
+
+    The shield net may take several tracks, named SHIELD1, SHIELD2 and on
+    from the channel's edge; every other net takes one.
+    """
 
     def __init__(self, drawing, keepout, edge, nets, direction=1, pitch=TRACK_PITCH):
-        if len(set(nets)) != len(nets):
+        names, count = [], 0
+        for net in nets:
+            if net == SHIELD:
+                count += 1
+                names.append(f"{SHIELD}{count}")
+            else:
+                names.append(net)
+        if len(set(names)) != len(names):
             raise CellError(f"{drawing.name}: a channel lists a net twice")
         self.drawing, self.keepout = drawing, keepout
-        self.tracks = {net: edge + direction * (pitch // 2 + index * pitch) for index, net in enumerate(nets)}
+        self.shields = [name for name in names if name.startswith(SHIELD) and name != SHIELD]
+        self.tracks = {net: edge + direction * (pitch // 2 + index * pitch) for index, net in enumerate(names)}
         self.far = edge + direction * pitch * len(nets)
-        self.spans = {net: [] for net in nets}
+        self.spans = {name: [] for name in names}
         self.drawn = {}
 
 
@@ -165,18 +183,19 @@ class Channel:
         track = self.y(net)
         half = WIDTH["met3"] // 2
         box = (snap(x - half), min(y, track) - half, snap(x - half) + WIDTH["met3"], max(y, track) + half)
-        other = self.keepout.blocking("met3", box, list(base) + self.keepout.own.setdefault(net, []))
+        other = self.keepout.blocking("met3", box, list(base) + self.keepout.own.setdefault(net_of(net), []))
         if other is not None:
             raise CellError(f"{self.drawing.name}: the {net} riser at x = {x} nm from y = {y} nm "
                             f"comes within m3.2 of met3 at {other}")
-        self.keepout.own.setdefault(net, []).append(wire(self.drawing, "met3", (x, y), (x, track), self.keepout).box)
+        self.keepout.own.setdefault(net_of(net), []).append(
+            wire(self.drawing, "met3", (x, y), (x, track), self.keepout).box)
         stack(self.drawing, x, track, "met3", "met4", self.keepout)
         self.spans[net].append(x)
 
-    def tap(self, net, x):
-        """A via3 stack on the net's track at x, for a riser of another channel; returns its pads."""
+    def tap(self, net, x, low="met3"):
+        """A stack from ``low`` onto the net's track at x, for a wire that ends there; returns its pads."""
         self.spans[net].append(x)
-        return stack(self.drawing, x, self.y(net), "met3", "met4", self.keepout)
+        return stack(self.drawing, x, self.y(net), low, "met4", self.keepout)
 
     def riser_clear(self, net, candidates, y):
         """A riser at the first candidate x where it meets no other net; returns that x."""
@@ -184,7 +203,7 @@ class Channel:
         track = self.y(net)
         for x in candidates:
             box = (snap(x - half), min(y, track) - half, snap(x - half) + WIDTH["met3"], max(y, track) + half)
-            if self.keepout.clear("met3", box, self.keepout.own.setdefault(net, [])):
+            if self.keepout.clear("met3", box, self.keepout.own.setdefault(net_of(net), [])):
                 self.riser(net, x, y)
                 return x
         raise CellError(f"{self.drawing.name}: no clear place for a {net} riser from y = {y} nm")
