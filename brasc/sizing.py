@@ -1075,9 +1075,10 @@ def report(found):
                  f"its width, and the reason is given.\n\n"
                  f"The CMFB switches carry Cm alone, so their paths are held to the same "
                  f"{SWITCH_LIMIT * 1e12:.0f} ps with Cm, and most come out at the least width. Their "
-                 f"channel charge lands on Cm and on vcmfb, where it sets the output common mode: in a "
-                 f"trial on the extracted ota, switches sized against Cs left the common mode about "
-                 f"30 mV under VCMO, and switches of the least width about 1 mV under it.\n")
+                 f"channel charge lands on Cm and on vcmfb, where it sets the output common mode. In "
+                 f"trial transients of the integrator on the extracted ota, not kept, switches sized "
+                 f"against Cs left the common mode about 30 mV under VCMO, and switches of the least "
+                 f"width left it within 5 mV of VCMO.\n")
     rows = []
     for switch in found.switches.values():
         resistance = tables.switch(switch.model, SWITCH_CORNER, found.folder).ron(switch.volts, switch.width)

@@ -59,10 +59,26 @@ def test_each_half_shares_one_centroid():
     assert capmim.centroid(size, "s") == capmim.centroid(size, "i")
 
 
-def test_full_tracks_draw_exactly_capmim_array_l(full):
-    assert full.rects == capmim.capmim_array("l").rects
-    assert [pin.rect for pin in sorted(full.pins, key=lambda pin: pin.rect.box)] == \
-        [pin.rect for pin in sorted(capmim.capmim_array("l").pins, key=lambda pin: pin.rect.box)]
+def test_full_tracks_draw_exactly_capmim_array_l_and_the_escapes(full):
+    primitive = capmim.capmim_array("l")
+    escapes = full.rects[len(primitive.rects):]
+    assert full.rects[:len(primitive.rects)] == primitive.rects
+    assert sorted(escapes, key=lambda rect: rect.box) == \
+        sorted((pin.rect for pin in full.pins if pin.net != "vss"), key=lambda rect: rect.box)
+
+
+def test_every_bus_escapes_up_its_own_column_to_the_top_edge(full):
+    top = full.bbox()[3]
+    buses = {pin.net: pin.rect for pin in capbank.capbank("full").pins if pin.net != "vss"}
+    primitive = {rect.box for rect in capmim.capmim_array("l").rects}
+    for pin in full.pins:
+        if pin.net == "vss":
+            continue
+        assert pin.rect.y1 == top
+        bus = next(rect for rect in full.rects if rect.layer == pin.rect.layer and rect.box in primitive
+                   and (rect.x0, rect.x1) == (pin.rect.x0, pin.rect.x1) and rect.y1 == pin.rect.y0)
+        assert bus.height > 900
+    assert len(buses) == 8
 
 
 def test_release_1_sizes_leave_the_new_fields_off():

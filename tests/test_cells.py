@@ -12,7 +12,14 @@ from brasc.layout import gds, sky130
 from brasc.netlist import spice
 
 NAMES = sorted(build.CELLS)
-WITH_DEVICES = [name for name in NAMES if build.make(name).devices]
+
+
+def flat_devices(cell):
+    """Devices of the cell and of every placed child, counted once per placement."""
+    return len(cell.devices) + sum(flat_devices(placed.cell) for placed in cell.instances)
+
+
+WITH_DEVICES = [name for name in NAMES if flat_devices(build.make(name))]
 TRANSISTOR_CELLS = [name for name in NAMES if name.startswith(("mirror_", "diffpair_"))]
 
 
@@ -41,9 +48,16 @@ def _pair(name):
 @pytest.mark.parametrize("name", WITH_DEVICES)
 def test_spice_device_count_equals_drawn_devices(built, name):
     cell, path = built[name]
-    lines = [line for line in spice.text(cell, "h").splitlines() if re.match(r"X\S+ .* sky130_fd_pr__", line)]
-    assert len(lines) == _drawn_devices(path)
-    assert len(lines) == len(cell.devices)
+    circuits = spice.subcircuits(spice.text(cell, "h"))
+
+    def count(circuit):
+        total = 0
+        for _, words in circuits[circuit][1]:
+            total += 1 if words[-1].startswith("sky130_fd_pr__") or any(
+                word.startswith("sky130_fd_pr__") for word in words) else count(words[-1])
+        return total
+
+    assert count(name) == _drawn_devices(path) == flat_devices(cell)
 
 
 @pytest.mark.parametrize("name", NAMES)

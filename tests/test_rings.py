@@ -11,6 +11,9 @@ import pytest
 
 from brasc import build, rings
 from brasc.layout import gds
+from brasc.layout.draw import Drawing, box_union, grow
+from brasc.layout.route import stack, wire
+from brasc.primitives.guard import draw_ring
 from brasc.primitives.guard import RING_WIDTH
 from tests.cases import ring_layouts as layouts
 
@@ -370,6 +373,30 @@ def test_ring_joining_two_ports_fails(tmp_path):
     drawing.pin("vdd", drawing.pins[0].rect, use="power")
     problems = rings.check(layouts.write(drawing, tmp_path), SUBSTRATE, {"vss", "vdd"})
     assert has(problems, "joins the labelled nets vdd, vss")
+
+
+def test_ring_labelled_only_through_met4_passes(tmp_path):
+    drawing, outer = layouts.single(net="")
+    x, y = (outer[0] + outer[2]) // 2, outer[1] + RING_WIDTH // 2
+    stack(drawing, x, y, "met1", "met4", land=True)
+    drawing.pin("vss", wire(drawing, "met4", (x, y), (x, y - 3000)), use="ground")
+    assert rings.check(layouts.write(drawing, tmp_path), SUBSTRATE, GROUND) == []
+
+
+def test_via3_on_capm_joins_no_plates(tmp_path):
+    drawing = Drawing("mim")
+    plate = drawing.add("met3", 0, 0, 2000, 2000)
+    drawing.add("capm", 200, 200, 1800, 1800)
+    drawing.add("via3", 900, 900, 1100, 1100)
+    drawing.pin("bias", drawing.add("met4", 300, 300, 1700, 1700))
+    inner = grow(box_union([layouts.fet(drawing, 3000, 0, "nsdm"), plate.box]), layouts.MARGIN)
+    draw_ring(drawing, "p", "vss", inner)
+    outer = grow(inner, RING_WIDTH)
+    layouts.pin_tab(drawing, outer, "vss", "ground")
+    y = outer[1] + RING_WIDTH // 2
+    stack(drawing, 1000, y, "met1", "met3", land=True)
+    wire(drawing, "met3", (1000, y), (1000, plate.y0 + 300))
+    assert rings.check(layouts.write(drawing, tmp_path), SUBSTRATE, GROUND) == []
 
 
 def test_undeclared_ring_fails(tmp_path):

@@ -310,11 +310,28 @@ def test_lvt_takes_over_only_past_three_times_the_width(tmp_path, ratio, model):
 
 def test_every_series_path_stays_within_the_budget_at_ss_cold():
     switches = sizing.size_switches(VCMI, VCMO, VBREF, tables.FOLDER)
-    paths = sizing.PATHS + (("refn", "transfer"), ("reset_in",), ("reset_out",))
+    paths = sizing.PATHS + (("refn", "dac", "transfer"), ("reset_in",), ("reset_out",))
     for path in paths:
+        capacitor = sizing.CM if path in sizing.CMFB_PATHS else sizing.CS
         resistance = sizing.path_resistance(switches, path, sizing.SWITCH_CORNER, tables.FOLDER)
-        assert resistance <= BUDGET, path
-    assert sizing.path_resistance(switches, ("refp", "transfer"), "ss_cold", tables.FOLDER) > 0.9 * BUDGET
+        assert resistance * capacitor <= sizing.SWITCH_LIMIT * (1 + 1e-9), path
+    assert sizing.path_resistance(switches, sizing.REFERENCE_PATH, "ss_cold", tables.FOLDER) > 0.9 * BUDGET
+
+
+def test_the_reference_reaches_cs_through_three_switches():
+    assert sizing.REFERENCE_PATH == ("refp", "dac", "transfer")
+    assert sizing.REFERENCE_PATH in sizing.PATHS
+
+
+def test_cmfb_switches_are_sized_against_cm_not_cs():
+    switches = sizing.size_switches(VCMI, VCMO, VBREF, tables.FOLDER)
+    for path in sizing.CMFB_PATHS:
+        units = [sizing._unit_ron(switches[role].model, switches[role].volts) for role in path]
+        against_cs = sizing.split_path(units, sizing.SWITCH_LIMIT / sizing.CS)
+        against_cm = sizing.split_path(units, sizing.SWITCH_LIMIT / sizing.CM)
+        for role, wide, narrow in zip(path, against_cs, against_cm):
+            assert switches[role].width == pytest.approx(sizing.shape(narrow)[0])
+            assert switches[role].width < wide
 
 
 # ----------------------------------------------------------------------

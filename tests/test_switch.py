@@ -9,7 +9,7 @@ import pytest
 
 from brasc import build
 from brasc.cells import switch
-from brasc.cells.switch import SwitchSize, switch_n
+from brasc.cells.switch import SwitchSize, for_role, switch_n
 from brasc.layout import gds, sky130
 from brasc.layout.shapes import CellError
 from brasc.netlist import spice
@@ -38,7 +38,7 @@ def test_fingers_split_the_width_evenly(size):
     assert sum(device.w for device in cell.devices) == size.width
     assert {device.w for device in cell.devices} == {size.width // size.fingers}
     assert {device.l for device in cell.devices} == {size.length}
-    assert {device.model for device in cell.devices} == {"nfet_01v8"}
+    assert {device.model for device in cell.devices} == {size.model}
     assert not any(device.dummy for device in cell.devices)
 
 
@@ -111,7 +111,7 @@ def test_parameters_and_name():
     cell = switch_n(SwitchSize("transfer", 3000, 3))
     assert cell.name == "switch_n_transfer"
     assert dict(cell.parameters) == {"w_um": 3.0, "fingers": 3, "finger_w_um": 1.0, "l_um": 0.15,
-                                     "role": "transfer", "roles": "transfer"}
+                                     "role": "transfer", "roles": "transfer", "model": "nfet_01v8"}
     shared = switch_n(SwitchSize("sample", 420, 1, roles=("sample", "refn")))
     assert shared.parameter("roles") == "sample refn"
 
@@ -150,20 +150,31 @@ def test_bad_sizes_are_refused(size, words):
 # ----------------------------------------------------------------------
 
 def test_every_sized_width_is_built_once():
-    widths = [(size.width, size.fingers) for size in SIZES]
+    widths = [(size.model, size.width, size.fingers) for size in SIZES]
     assert len(widths) == len(set(widths))
     assert [name for name in build.CELLS if name.startswith("switch_n_")] == NAMES
     for size in SIZES:
         assert build.CELLS[f"switch_n_{size.role}"] == (switch_n, size)
 
 
-def test_every_nfet_01v8_role_has_a_cell():
+def test_every_role_has_a_cell_of_its_model_and_width():
     from brasc import sizing
 
     served = {role for size in SIZES for role in size.roles}
     assert served == {role for role, *_ in sizing.switch_sizes()}
-    for role, width, fingers in sizing.switch_sizes():
-        assert any(role in size.roles and (size.width, size.fingers) == (width, fingers) for size in SIZES)
+    for role, model, width, fingers in sizing.switch_sizes():
+        assert any(role in size.roles and (size.model, size.width, size.fingers) == (model, width, fingers)
+                   for size in SIZES)
+
+
+def test_an_unknown_model_is_refused():
+    with pytest.raises(CellError, match="model .nokit. is not one of"):
+        switch_n(SwitchSize("sample", 420, 1, model="nokit"))
+
+
+def test_no_cell_serves_an_unknown_role():
+    with pytest.raises(CellError, match="no switch cell serves the role 'nokit'"):
+        for_role("nokit")
 
 
 def test_the_integrator_configuration_lists_every_switch_cell():
