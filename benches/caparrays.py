@@ -199,10 +199,12 @@ def model_parameters(header):
 # Netlist
 # ----------------------------------------------------------------------
 
-def read_netlist(text):
+def read_netlist(text, transistors=()):
     """Subcircuits as {name: (ports, devices, wiring)}.
 
     devices: (net, net, w um, l um, multiplier); wiring: (net, net, farad).
+    A four-terminal device of a model named in transistors is read and left
+    out, since its capacitance lives in the kit model, not in the netlist.
     """
     try:
         found = spice.subcircuits(text)
@@ -226,6 +228,10 @@ def read_netlist(text):
             elif keyword.startswith("x"):
                 nodes = [word for word in words[1:] if "=" not in word]
                 settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                if nodes and nodes[-1].lower() in transistors:
+                    if len(nodes) != 5 or number(settings.get("w", "0")) <= 0 or number(settings.get("l", "0")) <= 0:
+                        raise BenchError(f"{where}: a transistor needs four nodes, w and l: {statement!r}")
+                    continue
                 if len(nodes) != 3 or nodes[-1].lower() != MODEL:
                     raise BenchError(f"{where}: only {MODEL} devices are expected, not {statement!r}")
                 unknown = sorted(set(settings) - {"w", "l", "m"})

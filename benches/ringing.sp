@@ -27,29 +27,33 @@ Xota   sum_p   sum_n  out_n  out_p  vcmfb  vbref  ibias  vdd  0  ota
 Xbank  csin_p  csout_p sum_p out_p  csin_n csout_n sum_n out_n  0  capbank
 
 * ---- phase 1 switches -------------------------------------------------------------
-* on: input to csin, VCMI to csout
+* Gates as in any phase 1 of the block: phi1, phi1d and dp high, phi2, phi2d,
+* dn and rst low.
+* on: input to csin, VCMI to csout, the reference that dp selects to the DAC node
 Xin_p      csin_p  vin     vdd  0  switch_n_input
 Xin_n      csin_n  vin     vdd  0  switch_n_input
 Xsample_p  csout_p vcmi    vdd  0  switch_n_sample
 Xsample_n  csout_n vcmi    vdd  0  switch_n_sample
+Xrefp_p    dac_p   vrefp   vdd  0  switch_n_refp
+Xrefn_n    dac_n   vrefn   vdd  0  switch_n_refn
 
-* off: transfer, both references, reset
+* off: transfer, DAC, the other reference, reset
 Xtran_p    csout_p sum_p   0    0  switch_n_transfer
 Xtran_n    csout_n sum_n   0    0  switch_n_transfer
-Xrefp_p    csin_p  vrefp   0    0  switch_n_refp
-Xrefp_n    csin_n  vrefp   0    0  switch_n_refp
-Xrefn_p    csin_p  vrefn   0    0  switch_n_sample
-Xrefn_n    csin_n  vrefn   0    0  switch_n_sample
+Xdac_p     csin_p  dac_p   0    0  switch_n_refp
+Xdac_n     csin_n  dac_n   0    0  switch_n_refp
+Xrefn_p    dac_p   vrefn   0    0  switch_n_refn
+Xrefp_n    dac_n   vrefp   0    0  switch_n_refp
 Xreset_p   sum_p   vcmi    0    0  switch_n_sample
 Xreset_n   sum_n   vcmi    0    0  switch_n_sample
 Xreset_o   out_p   out_n   0    0  switch_n_sample
 
-* ---- next stage load and the CMFB capacitors --------------------------------------
-* Cc stands in for cmfb_sc until that cell is drawn.
+* ---- next stage load and the CMFB ------------------------------------------------
+* cmfb_sc in phase 1: Cc from each output to vcmfb, each Cm between VCMO
+* and vbref, its phase 2 switches off on the outputs and on vcmfb.
 Cload_p    out_p   0       30f
 Cload_n    out_n   0       30f
-Cc_p       out_p   vcmfb   5f
-Cc_n       out_n   vcmfb   5f
+Xcmfb      out_p   out_n   vcmfb  vcmoref  vbref  vdd  0  vdd  0  cmfb_sc
 
 * ---- differential current step into the outputs ------------------------------------
 * 1 uA moves the differential output by about 6 mV, small signal.

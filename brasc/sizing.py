@@ -63,7 +63,16 @@ CMFB_SHARE_LIMIT = CS / 3     # CMFB capacitance on each output
 # name them.  The comparator is outside the block; the wiring between the
 # cells of integrator1 is an allowance until that layout exists.
 COMPARATOR_INPUT = 5e-15
-WIRING           = 3e-15      # per node
+WIRING           = 3e-15      # on vcmfb
+
+# Wiring of integrator1 beyond the capbank plates, the larger half, from
+# 'signoff extract signoff/integrator.toml integrator1 ota capbank': each
+# net's extracted capacitance in the block less the same net's in the
+# capbank.  It holds the OTA's own wiring, which the tables leave out, and
+# the block's routing.
+ROUTING_SUM   = 30.2e-15      # summing node: 5.4 in the ota, 24.8 of routing
+ROUTING_CSOUT = 10.4e-15      # Cs top plate
+ROUTING_OUT   = 54.7e-15      # output: 18.5 in the ota, 36.2 of routing and cmfb_sc
 
 
 @dataclass(frozen=True)
@@ -434,6 +443,17 @@ PATHS = (("input", "sample"), ("refp", "dac", "transfer"), ("cmfb_vcmo", "cmfb_b
 # input-side switch on phi2d, and the transfer switch.
 REFERENCE_PATH = ("refp", "dac", "transfer")
 
+# The switches that carry the integrating charge in phase 2 take half the
+# budget: on the extracted block their resistance times Cs was a fifth of
+# the loop's time constant at ss.
+REFERENCE_SHARE = 0.5
+
+
+def path_limit(path):
+    """The RC budget of a series path: half for the reference path, the whole for the others."""
+    return SWITCH_LIMIT * (REFERENCE_SHARE if path == REFERENCE_PATH else 1.0)
+
+
 # The CMFB switches carry Cm alone and are sized against it.  Their channel
 # charge lands on Cm and on vcmfb, so they are kept no wider than that.
 CMFB_PATHS = (("cmfb_vcmo", "cmfb_bias"), ("cmfb_out", "cmfb_ctrl"))
@@ -465,13 +485,14 @@ def size_switches(vcmi, vcmo, vbref, folder):
 
     widths = {}
     for path in PATHS:
-        budget = SWITCH_LIMIT / (CM if path in CMFB_PATHS else CS)
+        budget = path_limit(path) / (CM if path in CMFB_PATHS else CS)
         for role, width in zip(path, split_path([units[role] for role in path], budget)):
             widths[role] = width
 
     # refn shares the dac and transfer switches; the reset switches take the whole budget alone
-    budget = SWITCH_LIMIT / CS
+    budget = path_limit(REFERENCE_PATH) / CS
     widths["refn"] = units["refn"] / (budget - sum(units[role] / widths[role] for role in ("dac", "transfer")))
+    budget = SWITCH_LIMIT / CS
     for role in ("reset_in", "reset_out"):
         widths[role] = units[role] / budget
 
@@ -536,9 +557,9 @@ def build_ota(current, pair_gm_id, folder, widths=None, lengths=None):
 
 def fixed_loads(switches, corner, folder):
     """Summing node and output capacitance of one half in phase 2 that no OTA device brings."""
-    summing = (CAPBANK_SUM + CAPBANK_CSOUT + WIRING
+    summing = (CAPBANK_SUM + CAPBANK_CSOUT + ROUTING_SUM + ROUTING_CSOUT
                + switch_load(switches, ("transfer", "transfer", "sample", "reset_in"), corner, folder))
-    output = (CS2 + COMPARATOR_INPUT + WIRING + CAPBANK_OUT + CC + CM
+    output = (CS2 + COMPARATOR_INPUT + ROUTING_OUT + CAPBANK_OUT + CC + CM
               + switch_load(switches, ("reset_out", "cmfb_out"), corner, folder))
     return summing, output
 
@@ -680,6 +701,20 @@ def search(switches, folder):
             return current, options[0][1]
     raise SizingError(f"no tail current up to {TAIL_CURRENTS[-1] * 1e6:.0f} uA with a pair gm/ID from "
                       f"{PAIR_GM_ID[0]:g} to {PAIR_GM_ID[-1]:g} settles within {SETTLING_LIMIT:g} % everywhere")
+
+
+SUPPLY_LIMIT = 100e-6         # A, the supply_current row at tt
+
+
+def supply_cap():
+    """The largest tail in whole branch pairs that the supply row leaves beside the bias branches."""
+    pair = 2 * BRANCH
+    return round(math.floor((SUPPLY_LIMIT - sum(BIAS.values())) / pair + 1e-9) * pair, 12)
+
+
+def tail_current(least):
+    """The reference's margin over the least current in whole branch pairs, within the supply row."""
+    return min(whole_fingers(with_margin(least)), supply_cap())
 
 
 def with_margin(current):
@@ -930,7 +965,7 @@ def size(folder=None):
     for _ in range(4):
         switches = size_switches(vcmi, vcmo, vbref, folder)
         settling_only = search(switches, folder)
-        candidate = evaluate(whole_fingers(with_margin(settling_only[0])), settling_only[1], switches, folder)
+        candidate = evaluate(tail_current(settling_only[0]), settling_only[1], switches, folder)
         devices, table_margins = bias_generator(candidate.ota, folder)
         load_margins = {corner.name: LOAD_MARGIN for corner in CORNERS}
         new_vcmi, new_vcmo, found, room = common_modes(candidate.ota, load_margins)
@@ -1111,15 +1146,27 @@ def report(found):
 
     parts.append(_title(4, "Tail current"))
     least, density = found.settling_only
-    parts.append(f"Condition 5.29 does not hold here, so the settling estimate is the two-pole form of "
+    text = (f"Condition 5.29 does not hold here, so the settling estimate is the two-pole form of "
                  f"equations 5.25 to 5.28, with the right-half-plane zero of the path through Cint. "
                  f"The half circuit is integrated over the {WINDOW * 1e9:.1f} ns window with the OTA "
                  f"current held to half the tail current, so slewing is in the estimate. The least "
                  f"tail current at which both steps settle within {SETTLING_LIMIT:g} % at every corner "
-                 f"and crossing is {uA(least)} uA, with the pair at gm/ID {density:g}. The reference's "
-                 f"1.4 times current margin makes the tail {uA(chosen.current)} uA. Where section 3 shows "
-                 f"tau above T/10, the two-pole estimate still settles within the row; equation 6.12 "
-                 f"is given as the reference's single-pole measure.\n")
+                 f"and crossing is {uA(least)} uA, with the pair at gm/ID {density:g}. ")
+    wanted = whole_fingers(with_margin(least))
+    if chosen.current < wanted:
+        worst = max(max(errors.values()) for errors in chosen.settling.values())
+        text += (f"The reference's 1.4 times current margin would ask for {uA(wanted)} uA. The "
+                     f"supply row of {uA(SUPPLY_LIMIT)} uA at tt leaves {uA(chosen.current)} uA in whole "
+                     f"branch pairs beside the bias branches of section 12, so the tail takes that, "
+                     f"{chosen.current / least:.2f} times the least current. There the estimate's worst "
+                     f"error is {worst:.2f} %"
+                     + (f", over the row; the extracted block settles faster than the estimate, and the "
+                        f"``settle`` bench on it decides. " if worst > SETTLING_LIMIT else ". "))
+    else:
+        text += f"The reference's 1.4 times current margin makes the tail {uA(chosen.current)} uA. "
+    text += (f"Where section 3 shows tau above T/10, the two-pole estimate still settles within "
+             f"the row; equation 6.12 is given as the reference's single-pole measure.\n")
+    parts.append(text)
     parts.append("Equation 6.2 asks the output to slew the whole step over beta within the window, "
                  "which assumes switches of no resistance. Section 5.4 of the reference calls that "
                  "much worse than simulated; the table gives it with its 1.4 margin against the "
@@ -1200,14 +1247,23 @@ def report(found):
                  f"{reset.tau * 1e9:.2f} ns. A 0.3 V start falls to 1 mV in {reset.needed * 1e9:.1f} ns "
                  f"of conduction, {reset.periods} periods between conversions. After power-up the CMFB "
                  f"must also charge Cc to {found.cmfb['start_error'] * 1000:.0f} mV from nothing, "
-                 f"{reset.cmfb_periods} periods to 1 mV. rst therefore spans {reset.length} periods, "
-                 f"rising at the start of a phase 1 and falling at the end of one.\n")
+                 f"{reset.cmfb_periods} periods to 1 mV by the estimate of section 10. rst therefore spans "
+                 f"{reset.length} periods, rising at the start of a phase 1 and falling at the end of one.\n\n"
+                 f"The power-up estimate does not hold. The ``reset`` bench starts the block uncharged "
+                 f"with its supply ramping: the bias generator's vbp node, pulled down by one 2.5 uA "
+                 f"branch, settles only after about 12 periods, the outputs then sit at the supply, and "
+                 f"the CMFB walks vcmfb up by a few tens of millivolts a period, because Cm shares its "
+                 f"charge with the load gates on vcmfb as well as with Cc. In a trial of that bench with rst "
+                 f"held for 30 periods, on the schematic views at tt, the outputs left the supply after "
+                 f"about 28 periods. A reset of {reset.length} periods "
+                 f"covers the discharge between conversions, not the start after power-up.\n")
 
     parts.append(_title(10, "Switched-capacitor CMFB"))
     parts.append(f"Cc and Cm are {fF(CC)} fF each, so in phase 2 each output carries {fF(CC + CM)} fF, "
-                 f"a third of Cs. Each period halves the common-mode error held on Cc: "
-                 f"{found.cmfb['periods_10pct']} periods to 10 % and {found.cmfb['periods_1mv']} to 1 mV "
-                 f"from the power-up error. The common-mode loop must not be much faster than the "
+                 f"a third of Cs. Taking Cm and Cc alone, each period halves the common-mode error held "
+                 f"on Cc: {found.cmfb['periods_10pct']} periods to 10 % and {found.cmfb['periods_1mv']} to "
+                 f"1 mV from the power-up error. The load gates on vcmfb, listed below, are left out of "
+                 f"that estimate; section 9 says what they do at power-up. The common-mode loop must not be much faster than the "
                  f"differential one; the ratio below is the share of the output common mode reaching "
                  f"vcmfb times the load gm, over beta times the pair gm.\n")
     rows = [(name, fF(found.cmfb[name]["vcmfb_f"]), f"{found.cmfb[name]['share']:.3f}",
@@ -1231,8 +1287,8 @@ def report(found):
                  f"{STUDY['supply_ua']} uA with a {STUDY['tail_ua']} uA tail ({STUDY['tail']}), a "
                  f"{STUDY['pair']} pair, {STUDY['pcascode']} PMOS and {STUDY['ncascode']} NMOS cascodes "
                  f"and {STUDY['load']} loads, with an ideal CMFB. Here the least current that meets the "
-                 f"row is {uA(least)} uA of tail; the capbank plates, the next stage and the CMFB load "
-                 f"the loop, and the 1.4 margin follows the reference.\n")
+                 f"row is {uA(least)} uA of tail; the capbank plates, the block's wiring, the next "
+                 f"stage and the CMFB load the loop.\n")
 
     parts.append(_title(13, "Drawn fingers"))
     parts.append(f"The layout draws each device in fingers. The tail is one pfet finger per "

@@ -62,8 +62,13 @@ The table below keeps them in the review's order.
      - Settle run from reset release with the 0.9 V step in the first integrate
        phase, at ss and at the ss -40 C crossing, virtual-ground common mode
        within 20 mV of VCMI at each phi2 fall.
-     - No. Belongs to ``integrator1``. DR12 below shows the plan's reset still
-       lacks a DC path for the inputs.
+     - In part. ``benches/settle.sp`` on the extracted ``integrator1``
+       prints the virtual-ground common mode at each measured phi2 fall;
+       it lies within 7 mV of VCMI at tt, ss and ff (section 8 of
+       ``doc/integrator.rst``). The run starts one phase 1 after reset
+       release rather than with the 0.9 V step in the first integrate
+       phase, and the ss -40 C crossing is not run yet
+       (``unbuilt:report:corner_crossings``).
    * - DR3
      - The CMFB reference ``vbref`` was connected to nothing, yet LVS matched.
      - blocker
@@ -72,7 +77,13 @@ The table below keeps them in the review's order.
      - ``integrator1`` transient at tt with VCMO stepped from 0.55 V to 0.65 V,
        output common mode within 10 mV by the tenth period; netgen report shows
        one net on both pins.
-     - No. Belongs to ``ota``, ``cmfb_sc`` and ``integrator1``.
+     - Yes. ``integrator1`` joins ``ota.vbref`` and ``cmfb_sc.vbref`` on one
+       net, which LVS of the block matches, and
+       ``tests/test_integrator_cells.py`` finds the two pins on that net in
+       the view. ``tests/test_cmfb_follows_vcmo.py`` steps VCMO by 100 mV
+       at tt on the schematic views: ten periods later the output common
+       mode at the end of phase 2 lies 7 mV from the new VCMO. At the end
+       of phase 1 it lies 41 mV over it, a strict xfail listed there.
    * - DR4
      - The locked files made signoff fail on the plan's own path (a
        stretch-only configuration; wildcard rows missing).
@@ -139,7 +150,11 @@ The table below keeps them in the review's order.
        gives equation 6.2 with its 1.4 margin, which the design does not meet
        (section 4 of ``doc/sizing.rst``). ``tests/test_crosscheck_sizing.py``
        holds the estimate against an ngspice macro-model of the same half
-       circuit. The settle bench comes with ``integrator1``.
+       circuit. The settle bench on the extracted ``integrator1`` settles
+       faster than the estimate (2.3 % at ss against 4.4 %), within 1.5 times
+       of it at ss and ff but 1.98 times under it at tt; on the schematic
+       views, where ``tests/test_crosscheck_settle.py`` runs it, the block
+       settles almost fully, and that cross-check is a strict xfail.
    * - DR9
      - The planted fault "input-pair W quartered" can pass unseen.
      - serious
@@ -170,7 +185,8 @@ The table below keeps them in the review's order.
      - Each transient deck prints the output common-mode error at the first
        integrate edge (under 5 mV); error_pct agrees with a 30-period run at tt
        within 0.1 %.
-     - No. Belongs to the transient benches.
+     - Replaced by DR16. No deck starts from committed ``.ic`` values; each
+       transient deck sets its own CMFB balance during the operating point.
 
 3. Second review, DR12 to DR20
 ==============================
@@ -202,8 +218,12 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        6.1; a ``reset`` bench.
      - The ``reset`` bench from uncharged Cint and from a 0.3 V differential
        output, at tt, ss and ff and at ss -40 C.
-     - No. Open under ``unbuilt:case:reset_release`` and
-       ``unbuilt:cell:integrator1``.
+     - In part. ``benches/reset.sp`` asserts ``rst`` for N_RST periods from
+       power-up and from a 0.3 V differential output and prints the three
+       figures at the release edge. The power-up start is not ready by then,
+       and the output common mode misses 5 mV from both starts, so the
+       project's rows stay out and ``unbuilt:case:reset_release`` stays
+       listed (section 9 of ``doc/integrator.rst``).
    * - DR13
      - The corner crossings ran only the shortest bench, ``caps``, whose g1
        does not move with supply or temperature, so an integrator that
@@ -247,8 +267,13 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        the CMFB offset in the swing.
      - ``mc`` for the first five seeds at ss, common mode at the first
        integrate edge and at the last phase 2 within 1 mV.
-     - No. Belongs to the ``mc`` bench, open under
-       ``integrator:spec:mc_yield``.
+     - In part. ``settle``, ``supply`` and ``reset`` start from the block's own
+       CMFB balance, set by a bench source during the operating point only.
+       ``settle`` prints the output common mode just before the first and
+       the last integrate edge: they differ by 2.6 to 6.2 mV on the
+       extracted block, over the 1 mV the finding asks, so the deck prints
+       the drift and voids nothing. The ``mc`` bench belongs to the next
+       release step (``integrator:spec:mc_yield``).
    * - DR17
      - The loop opposes the reset discharge, so Cint's differential voltage
        decays with tau = Cint ((Rs/2)(1 + gm Rin) + Rin), 2.8 ns for 8.3 kohm
@@ -260,11 +285,13 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        project's own limits (1 mV differential, 5 mV on each common mode).
      - ``reset`` at ss -40 C from a 0.3 V start below 1 mV, and within 30 %
        of the tau estimate.
-     - In part. Section 8 of ``doc/sizing.rst`` sizes the reset switches by
-       the switch rule and the reset length from this tau at ss -40 C, with
-       the CMFB start after power-up; ``tests/test_sizing.py`` holds the
-       period count either side of a boundary. The ``reset`` bench stays open
-       under ``unbuilt:case:reset_release``.
+     - In part. ``tests/test_crosscheck_reset.py`` fits the decay of a 0.3 V
+       start on the schematic views at tt: 1.19 ns against the hand value
+       of 1.19 ns. On the extracted block the decay is slower than the hand
+       value, 1.8 ns at tt and 4.1 ns at ss; after N_RST periods the residue
+       from a 0.3 V start is 0.32 mV at tt, 0.71 mV at ss and 0.18 mV at ff.
+       The run at ss -40 C waits for the crossings report, and the rows wait
+       for the output common mode (DR12).
    * - DR18
      - The VCMI window has a second edge at the pair's drain. At ss -40 C,
        1.62 V with 1.17 V of source-gate voltage the tail edge puts VCMI at
@@ -296,11 +323,18 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
      - A copy of the extracted ``capbank`` netlist in ``tests/cases/`` with
        2 fF from one half's input plate to the other half's summing node must
        fail.
-     - Yes. ``benches/caps.py`` runs on the extracted ``capbank`` in
-       ``signoff run signoff/integrator.toml``. ``tests/test_caps.py`` passes
-       the committed copy of that extraction and fails the copy with 2 fF
-       from ``csin_p`` to ``sum_n``; ``tests/test_crosscheck_caps.py`` holds
-       the bench's g1 to a charge-transfer simulation within 1 %.
+     - Yes, with a changed reading. ``benches/caps.py`` now runs on the
+       extracted ``integrator1``. A transient of the block showed that 2 fF
+       from ``csin_p`` to ``sum_n`` leaves g1 alone: the summing node is held
+       in both phases, so over a cycle that coupling carries only the change
+       of the DAC level. A coupling into the other half's Cs top plate does
+       move g1 (0.193 for 2 fF). The bench therefore solves the balance with
+       the input plates reaching the Cs top plates only, prints every
+       coupling between the halves, and fails those that move charge into a
+       summing node or Cs top plate above 0.3 fF, the DR19 case among them.
+       ``tests/test_caps.py`` fails the committed copy with 2 fF from
+       ``csin_p`` to ``sum_n``, and ``tests/test_crosscheck_caps.py`` holds
+       the corrected step gain of a transient within 1 % of the bench.
    * - DR20
      - Every primitive inside the OTA has its own closed ring, so deleting one
        side of the OTA's outer p+ ring left every device enclosed, no ring
@@ -311,12 +345,13 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        encloses the devices.
      - The fault patch on ``ota`` and on ``integrator1`` fails the ring check
        and names the outer ring.
-     - In part. ``brasc.rings`` checks every declared ring at its position,
+     - Yes. ``brasc.rings`` checks every declared ring at its position,
        and ``tests/test_rings.py`` deletes a side of the outer ring of every
        built cell, and a side of the smallest ring of every cell with more
        than one, and requires the check to name that ring. The fault on
        ``diffpair_cc_m`` in ``signoff/primitives.toml`` is caught by that
        message. ``ota_guard_ring_segment_deleted`` in
        ``signoff/integrator.toml`` deletes the left side of the outer ring of
-       ``ota`` and is caught by the message naming that ring. The fault on
-       ``integrator1`` comes with that cell.
+       ``ota`` and is caught by the message naming that ring, and
+       ``integrator1_guard_ring_segment_deleted`` does the same on the outer
+       ring of ``integrator1``.

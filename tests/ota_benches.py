@@ -4,15 +4,22 @@
 
 import re
 
+from brasc.netlist import spice
 from tests import spice_run
 
 BENCHES = spice_run.ROOT / "benches"
 OTA_VIEW = spice_run.ROOT / "views" / "ota.spice"
+BLOCK_VIEW = spice_run.ROOT / "views" / "integrator1.spice"
 
-LOOP_CELLS = ["capbank", "switch_n_input", "switch_n_sample", "switch_n_transfer", "switch_n_refp"]
+LOOP_CELLS = ["capbank", "cmfb_sc", "switch_n_input", "switch_n_sample", "switch_n_transfer", "switch_n_refp",
+              "switch_n_refn"]
 
 STANDIN_OCM = 0.485
 STANDIN_CIN = 100e-15     # F on each stand-in input, a third of the loop's capacitance at the summing node
+
+# block nets as the phase 1 decks name them, clocks at their phase 1 level
+PHASE_1_NETS = {"voutp": "out_p", "voutn": "out_n", "vinp": "vin", "vinn": "vin", "vcmo": "vcmoref", "vss": "0",
+                "phi1": "vdd", "phi1d": "vdd", "dp": "vdd", "phi2": "0", "phi2d": "0", "dn": "0", "rst": "0"}
 
 PARAM = re.compile(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 
@@ -98,3 +105,30 @@ def transconductor(gm=0.5e-3, ro=1e6, sign=1, ocm=STANDIN_OCM, cpole=0.22e-12, o
         f"Ro_n voutn ocm {ro!r}",
         ".ends ota",
     ])
+
+
+def phase_1_cells(inputs=("sum_p", "sum_n"), view=BLOCK_VIEW):
+    """The block's instances as (cell, nodes) in the phase 1 decks' nets, sorted.
+
+    inputs are the deck's nets on the ota's two inputs, which a loop probe
+    takes apart from the summing nodes.
+    """
+    circuits = spice.subcircuits(view.read_text())
+    if "integrator1" not in circuits:
+        raise DeckError(f"{view} holds no integrator1")
+    found = []
+    for _, words in circuits["integrator1"][1]:
+        if words[0].lower().startswith("x"):
+            nodes = [PHASE_1_NETS.get(node, node) for node in words[1:-1]]
+            if words[-1] == "ota":
+                nodes[:2] = inputs
+            found.append((words[-1], tuple(nodes)))
+    return sorted(found)
+
+
+def deck_cells(text):
+    """A deck's subcircuit instances as (cell, nodes), sorted."""
+    netlist = text.split(".control")[0].splitlines()
+    found = [(words[-1], tuple(words[1:-1])) for words in (line.split() for line in netlist)
+             if words and words[0].lower().startswith("x")]
+    return sorted(found)

@@ -80,6 +80,13 @@ def test_loop_operating_point_near_vcmo_and_vcmi_at_tt(runs):
         assert abs(spice_run.values(loop, name)[0] - found.vcmi) <= OP_BAND
 
 
+def test_ringing_deck_holds_the_loop_decks_arrangement():
+    assert ota_benches.deck_cells(RINGING.read_text()) == ota_benches.phase_1_cells()
+    loop = ota_benches.deck_cells(LOOP.read_text())
+    ringing = ota_benches.deck_cells(RINGING.read_text())
+    assert [cell for cell in ringing if cell[0] != "ota"] == [cell for cell in loop if cell[0] != "ota"]
+
+
 # ----------------------------------------------------------------------
 # Second-order relations
 # ----------------------------------------------------------------------

@@ -177,15 +177,24 @@ def test_block_labels_the_probed_inner_nets():
             "vcmfb", "vbref", "ps", "xa", "xb"} <= labels
 
 
-def test_summing_node_tracks_lie_between_shields():
-    order = integrator.SIGNAL
-    for net in ("csout_p", "sum_p", "sum_n", "csout_n"):
-        index = order.index(net)
-        assert order[index - 1] == order[index + 1] == "vss"
-    upper = integrator.UPPER
-    for net in ("sum_p", "sum_n"):
-        index = upper.index(net)
-        assert upper[index - 1] == upper[index + 1] == "vss"
+def test_summing_node_tracks_of_the_two_halves_stand_apart():
+    """Between tracks of the two halves' summing nodes and Cs top plates lies a shield."""
+    ground = {"csout_p": "p", "sum_p": "p", "csout_n": "n", "sum_n": "n"}
+    for order in (integrator.SIGNAL, integrator.UPPER):
+        nets = [net for net in order if net in ground or net == "vss"]
+        for one, other in zip(nets, nets[1:]):
+            if one in ground and other in ground:
+                assert ground[one] == ground[other], (one, other)
+        for net in ground:
+            if net in order:
+                index = order.index(net)
+                assert {order[index - 1], order[index + 1]} <= set(ground) | {"vss"}
+
+
+def test_west_bundle_parts_the_halves_with_one_shield():
+    west, east = integrator.bundles(build.make("capbank"), 0)
+    assert [net for _, net in west] == ["sum_n", "csout_n", "vss", "sum_p", "csout_p"]
+    assert [net for _, net in east] == ["csin_p", "voutp", "csin_n", "voutn"]
 
 
 def test_no_cross_half_summing_neighbours_in_the_switch_row():

@@ -2,11 +2,11 @@
 # test_loop_bench.py   Probe arithmetic and void rules of the loop deck
 # ----------------------------------------------------------------------
 """A behavioural ota stands in for the cell in the loop deck's own phase 1
-arrangement (schematic capbank and switches, tt models).  Its inputs are
-plain capacitors to vss, so the loop is unilateral at the probe, and the
-exact return ratio also comes from breaking the loop at the OTA inputs:
-drive the inputs from a source and load each summing node with a copy of
-the input capacitance.  The deck's Tian figure must match that.
+arrangement (schematic capbank, cmfb_sc and switches, tt models).  Its
+inputs are plain capacitors to vss, so the loop is unilateral at the probe,
+and the exact return ratio also comes from breaking the loop at the OTA
+inputs: drive the inputs from a source and load each summing node with a
+copy of the input capacitance.  The deck's Tian figure must match that.
 """
 
 import pytest
@@ -46,6 +46,41 @@ def broken_deck(replica, text=None):
              "meas ac phase_ideal find rr_deg at=$&f_ideal",
              "let pm_ideal = 180 + phase_ideal", "print pm_ideal", ".endc", ".end"]
     return "\n".join(kept) + "\n"
+
+
+# ----------------------------------------------------------------------
+# The arrangement
+# ----------------------------------------------------------------------
+
+def test_deck_holds_the_block_in_phase_1():
+    # every cell of integrator1 on the same nets, the ota behind the probe,
+    # each switch gate at its phase 1 level
+    assert ota_benches.deck_cells(DECK.read_text()) == ota_benches.phase_1_cells(("gate_p", "gate_n"))
+
+
+@pytest.mark.parametrize("line, changed", [
+    ("Xdac_p     csin_p  dac_p   0    0  switch_n_refp", "Xdac_p     csin_p  dac_p   vdd  0  switch_n_refp"),
+    ("Xrefn_n    dac_n   vrefn   vdd  0  switch_n_refn", "Xrefn_n    dac_n   vrefn   0    0  switch_n_refn"),
+    ("Xcmfb      out_p   out_n   vcmfb  vcmoref  vbref  vdd  0  vdd  0  cmfb_sc",
+     "Xcmfb      out_p   out_n   vcmfb  vcmoref  vbref  0  vdd  vdd  0  cmfb_sc"),
+    ("Xota   gate_p  gate_n out_n  out_p", "Xota   gate_p  gate_n out_p  out_n"),
+])
+def test_a_deck_off_the_block_is_caught(line, changed):
+    text = DECK.read_text()
+    assert line in text
+    assert ota_benches.deck_cells(text.replace(line, changed)) != ota_benches.phase_1_cells(("gate_p", "gate_n"))
+
+
+def test_no_bench_capacitor_stands_on_vcmfb():
+    netlist = DECK.read_text().split(".control")[0].splitlines()
+    assert not [line for line in netlist if line[:1].lower() == "c" and "vcmfb" in line.split()[1:3]]
+
+
+def test_a_view_without_the_block_cannot_be_read(tmp_path):
+    view = tmp_path / "ota.spice"
+    view.write_text(ota_benches.OTA_VIEW.read_text())
+    with pytest.raises(ota_benches.DeckError, match="integrator1"):
+        ota_benches.phase_1_cells(view=view)
 
 
 # ----------------------------------------------------------------------

@@ -315,7 +315,8 @@ def test_every_series_path_stays_within_the_budget_at_ss_cold():
         capacitor = sizing.CM if path in sizing.CMFB_PATHS else sizing.CS
         resistance = sizing.path_resistance(switches, path, sizing.SWITCH_CORNER, tables.FOLDER)
         assert resistance * capacitor <= sizing.SWITCH_LIMIT * (1 + 1e-9), path
-    assert sizing.path_resistance(switches, sizing.REFERENCE_PATH, "ss_cold", tables.FOLDER) > 0.9 * BUDGET
+    reference = sizing.path_resistance(switches, sizing.REFERENCE_PATH, "ss_cold", tables.FOLDER)
+    assert 0.9 * sizing.REFERENCE_SHARE * BUDGET < reference <= sizing.REFERENCE_SHARE * BUDGET
 
 
 def test_the_reference_reaches_cs_through_three_switches():

@@ -4,11 +4,11 @@
 """From the bottom up: capbank, the gate tracks, one row of the fifteen
 switches, the signal tracks, cmfb_sc, the upper tracks and the OTA.
 
-The capbank's plate buses leave its top edge in two met2 bundles, each
-bus between vss shields as inside the bank.  The summing-node and output
-buses run on up their bundles to the upper tracks; the others end on
-the signal tracks.  On those tracks every summing-node and Cs top-plate
-track lies between vss tracks.  Nets reach the OTA in met4 drawn over
+The capbank's plate buses leave its top edge in two met2 bundles.  The
+summing-node and output buses run on up their bundles to the upper
+tracks; the others end on the signal tracks.  Wherever a summing node or
+Cs top plate of one half could face one of the other half, a vss shield
+stands between them; a half's own pair, one node in phase 2, needs none.  Nets reach the OTA in met4 drawn over
 it, which has no met4, and drop to their pins through via stacks.
 
 The p half's summing node is the OTA's vinp and its output the OTA's
@@ -51,7 +51,7 @@ SWITCHES = (
 )
 
 GATES  = ("phi1", "phi1d", "phi2", "phi2d", "dp", "dn", "rst")
-SIGNAL = (SHIELD, "csout_p", SHIELD, "sum_p", SHIELD, "sum_n", SHIELD, "csout_n", SHIELD,
+SIGNAL = (SHIELD, "csout_p", "sum_p", SHIELD, "sum_n", "csout_n", SHIELD,
           "csin_p", "dac_p", "vinp", "vcmi", "voutp", SHIELD, "voutn", "vinn", "dac_n", "csin_n",
           "vrefp", "vrefn", "vcmo", "ibias", "phi1", "phi2")
 UPPER  = (SHIELD, "sum_p", SHIELD, "sum_n", SHIELD, "voutp", "ibias", "vdd", "voutn", SHIELD, "vbref", "vcmfb")
@@ -75,18 +75,25 @@ def _pins(cell, x=0, y=0):
 
 
 def bundles(bank, bank_x):
-    """The capbank's bus columns and shield columns at its top edge: [(x centre, net)], west then east."""
+    """The capbank's bus columns at its top edge, west and east: [(x centre, net)].
+
+    Each half's Cs top plate and summing node are one node in phase 2 and
+    stand side by side; a vss shield parts the two halves' pairs.  The east
+    buses are driven in both phases and take no shield.
+    """
     pins = _pins(bank, bank_x)
-    columns = []
-    for side in (("sum_n", "csout_n", "sum_p", "csout_p"), ("csin_p", "out_p", "csin_n", "out_n")):
+    found = []
+    for side, shielded in ((("sum_n", "csout_n", "sum_p", "csout_p"), True),
+                           (("csin_p", "out_p", "csin_n", "out_n"), False)):
         centres = [(pins[port].x0 + pins[port].x1) // 2 for port in side]
         pitch = (centres[-1] - centres[0]) // (len(centres) - 1)
         if any(b - a != pitch for a, b in zip(centres, centres[1:])):
             raise CellError("integrator1: the capbank buses of one side do not stand on one pitch")
-        columns.append((centres[0] - pitch // 2, SHIELD))
-        for centre, port in zip(centres, side):
-            columns += [(centre, BANK_NETS.get(port, port)), (centre + pitch // 2, SHIELD)]
-    return columns
+        columns = [(centre, BANK_NETS.get(port, port)) for centre, port in zip(centres, side)]
+        if shielded:
+            columns.insert(2, ((centres[1] + centres[2]) // 2, SHIELD))
+        found.append(columns)
+    return found
 
 
 def integrator1():
@@ -114,10 +121,11 @@ def integrator1():
         keepout.add(rect.layer, transform(rect, placed).box)
     tracks = _pins(cmfb, cmfb_x, cmfb_y)
     upper = Channel(drawing, keepout, cmfb_y + cmfb.bbox()[3] + GAP, UPPER)
-    columns = bundles(bank, bank_x)
-    if max(x for x, _ in columns[:9]) + BUNDLE > min(bank_x + ZONE_START, cmfb_x) or \
-            min(x for x, _ in columns[9:]) - BUNDLE < max(row_right, cmfb_x + cmfb.bbox()[2]):
+    west, east = bundles(bank, bank_x)
+    if max(x for x, _ in west) + BUNDLE > min(bank_x + ZONE_START, cmfb_x) or \
+            min(x for x, _ in east) - BUNDLE < max(row_right, cmfb_x + cmfb.bbox()[2]):
         raise CellError("integrator1: a capbank bundle runs into the switch row or cmfb_sc")
+    columns = west + east
 
     # ---- the two bundles ----------------------------------------------------
     # East buses leave the bank in met4 and turn down to met2 just above it.
@@ -210,8 +218,9 @@ def integrator1():
     # stays apart from vbref's and the summing nodes'.
     for net, pin, away in (("voutp", amp_pins["voutn"], -1), ("voutn", amp_pins["voutp"], 1)):
         x0 = (pin.x0 + pin.x1) // 2
-        for y in range(pin.y1 - 1000, pin.y0 + 500, -100):
-            x1 = x0 + away * 3500
+        places = ((y, x0 + side * length) for side in (away, -away) for length in range(3500, 7000, 250)
+                  for y in range(pin.y1 - 1000, pin.y0 + 500, -100))
+        for y, x1 in places:
             stub = (min(x0, x1) - 200, y - 200, max(x0, x1) + 200, y + 200)
             if amp_keepout.clear("met3", stub, (pin.box,)) and clear_path(net, x1):
                 break

@@ -111,7 +111,7 @@ def switch_n(size):
 # ----------------------------------------------------------------------
 
 def place_row(drawing, keepout, switches, x, y, gap, north, south):
-    """Switch cells left to right from (x, y), SWITCH_GAP apart, rings joined in met1.
+    """Switch cells left to right from (x, y), ``gap`` apart, rings joined in met1.
 
     ``switches`` holds (instance, role, d, s, g).  Sources and drains rise
     to tracks of the ``north`` channel and gates fall to the ``south`` one.
@@ -120,14 +120,9 @@ def place_row(drawing, keepout, switches, x, y, gap, north, south):
     from brasc.layout.route import WIDTH, stack
 
     cells = [for_role(role) for _, role, *_ in switches]
-    widths = {cell.bbox()[2] for cell in cells}
-    if len(widths) != 1:
-        raise CellError(f"{drawing.name}: the switch cells of one row differ in width")
-    width = widths.pop()
-    pitch = width + gap
     half = WIDTH["met3"] // 2
+    left = x
     for index, ((name, _, d, s, g), cell) in enumerate(zip(switches, cells)):
-        left = x + index * pitch
         drawing.instance(name, cell, left, y, d=d, s=s, g=g, vss="vss")
         pins = {pin.net: pin.rect for pin in cell.pins}
         for terminal, net, riser in (("s", s, pins["s"].x0 + half), ("d", d, pins["d"].x1 - half),
@@ -136,13 +131,14 @@ def place_row(drawing, keepout, switches, x, y, gap, north, south):
             level = y + (rail.y0 + rail.y1) // 2
             pads = stack(drawing, left + riser, level, "met2", "met3", keepout, land=True)
             (south if terminal == "g" else north).riser(net, left + riser, level, [pads["met3"].box])
+        right = left + cell.bbox()[2]
 
         # psdm over the gap to the next ring, which psdm.1 would not allow open,
         # and met1 joining the two rings' bottom sides across it
         if index + 1 < len(switches):
             ring = pins["vss"]
-            right = left + width
             tallest = max(cell.bbox()[3], cells[index + 1].bbox()[3])
             drawing.add("psdm", right - 100, y, right + gap + 100, y + tallest)
             drawing.add("met1", right - ring.x0 - 100, y + ring.y0, right + gap + ring.x0 + 100, y + ring.y1)
-    return x + (len(switches) - 1) * pitch + width, max(cell.bbox()[3] for cell in cells)
+        left = right + gap
+    return left - gap, max(cell.bbox()[3] for cell in cells)
