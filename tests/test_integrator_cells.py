@@ -194,7 +194,7 @@ def test_summing_node_tracks_of_the_two_halves_stand_apart():
 def test_west_bundle_parts_the_halves_with_one_shield():
     west, east = integrator.bundles(build.make("capbank"), 0)
     assert [net for _, net in west] == ["sum_n", "csout_n", "vss", "sum_p", "csout_p"]
-    assert [net for _, net in east] == ["csin_p", "voutp", "csin_n", "voutn"]
+    assert [net for _, net in east] == ["csin_p", "vss", "voutp", "vss", "csin_n", "vss", "voutn"]
 
 
 def test_no_cross_half_summing_neighbours_in_the_switch_row():

@@ -8,7 +8,9 @@ The capbank's plate buses leave its top edge in two met2 bundles.  The
 summing-node and output buses run on up their bundles to the upper
 tracks; the others end on the signal tracks.  Wherever a summing node or
 Cs top plate of one half could face one of the other half, a vss shield
-stands between them; a half's own pair, one node in phase 2, needs none.  Nets reach the OTA in met4 drawn over
+stands between them; a half's own pair, one node in phase 2, needs none.
+Shields also part every two east buses, so no Cs bottom plate couples
+0.3 fF to another net.  Nets reach the OTA in met4 drawn over
 it, which has no met4, and drop to their pins through via stacks.
 
 The p half's summing node is the OTA's vinp and its output the OTA's
@@ -78,21 +80,21 @@ def bundles(bank, bank_x):
     """The capbank's bus columns at its top edge, west and east: [(x centre, net)].
 
     Each half's Cs top plate and summing node are one node in phase 2 and
-    stand side by side; a vss shield parts the two halves' pairs.  The east
-    buses are driven in both phases and take no shield.
+    stand side by side; a vss shield parts the two halves' pairs.  On the
+    east a shield stands between every two buses, which keeps each Cs
+    bottom plate under 0.3 fF from any other net.
     """
     pins = _pins(bank, bank_x)
     found = []
-    for side, shielded in ((("sum_n", "csout_n", "sum_p", "csout_p"), True),
-                           (("csin_p", "out_p", "csin_n", "out_n"), False)):
+    for side, gaps in ((("sum_n", "csout_n", "sum_p", "csout_p"), (1,)),
+                       (("csin_p", "out_p", "csin_n", "out_n"), (0, 1, 2))):
         centres = [(pins[port].x0 + pins[port].x1) // 2 for port in side]
         pitch = (centres[-1] - centres[0]) // (len(centres) - 1)
         if any(b - a != pitch for a, b in zip(centres, centres[1:])):
             raise CellError("integrator1: the capbank buses of one side do not stand on one pitch")
         columns = [(centre, BANK_NETS.get(port, port)) for centre, port in zip(centres, side)]
-        if shielded:
-            columns.insert(2, ((centres[1] + centres[2]) // 2, SHIELD))
-        found.append(columns)
+        columns += [((centres[gap] + centres[gap + 1]) // 2, SHIELD) for gap in gaps]
+        found.append(sorted(columns))
     return found
 
 
