@@ -47,10 +47,16 @@ def read_values(path):
     return records
 
 
-def read_limits(path):
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return {spec["name"]: spec for spec in limits.get("spec", [])}
+def read_limits(*paths):
+    """Rows of the locked limits file and of the configuration's own [[spec]] tables, by name."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["name"] in rows:
+                    raise DatasheetError(f"{path}: row {spec['name']} is given twice")
+                rows[spec["name"]] = spec
+    return rows
 
 
 # ----------------------------------------------------------------------
@@ -155,7 +161,8 @@ def main(argv=None):
     values = options.values or f"build/signoff/{options.config}/spec/values.csv"
     out = options.out or f"doc/{options.config}_figures.rst"
     try:
-        text = table(options.config, read_values(values), read_limits(f"signoff/{options.config}.limits.toml"))
+        limits = read_limits(f"signoff/{options.config}.limits.toml", f"signoff/{options.config}.toml")
+        text = table(options.config, read_values(values), limits)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -64,7 +64,7 @@ The table below keeps them in the review's order.
        within 20 mV of VCMI at each phi2 fall.
      - In part. ``benches/settle.sp`` on the extracted ``integrator1``
        prints the virtual-ground common mode at each measured phi2 fall;
-       it lies within 7 mV of VCMI at tt, ss and ff (section 8 of
+       it lies 9 to 18 mV over VCMI at tt, ss and ff (section 10 of
        ``doc/integrator.rst``). The run starts one phase 1 after reset
        release rather than with the 0.9 V step in the first integrate
        phase, and the ss -40 C crossing is not run yet
@@ -151,8 +151,8 @@ The table below keeps them in the review's order.
        (section 4 of ``doc/sizing.rst``). ``tests/test_crosscheck_sizing.py``
        holds the estimate against an ngspice macro-model of the same half
        circuit. The settle bench on the extracted ``integrator1`` settles
-       faster than the estimate (2.3 % at ss against 4.4 %), within 1.5 times
-       of it at ss and ff but 1.98 times under it at tt; on the schematic
+       faster than the estimate (2.4 % at ss against 4.4 %): the estimate is
+       1.8 to 2.1 times the simulated error at tt and ss and 1.3 times at ff; on the schematic
        views, where ``tests/test_crosscheck_settle.py`` runs it, the block
        settles almost fully, and that cross-check is a strict xfail.
    * - DR9
@@ -221,9 +221,10 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
      - In part. ``benches/reset.sp`` asserts ``rst`` for N_RST periods from
        power-up and from a 0.3 V differential output and prints the three
        figures at the release edge. The power-up start is not ready by then,
-       and the output common mode misses 5 mV from both starts, so the
-       project's rows stay out and ``unbuilt:case:reset_release`` stays
-       listed (section 9 of ``doc/integrator.rst``).
+       and the output common mode misses 5 mV from both starts, so the two
+       common-mode rows print as stretch rows and
+       ``unbuilt:case:reset_release`` stays listed (section 9 of
+       ``doc/integrator.rst``).
    * - DR13
      - The corner crossings ran only the shortest bench, ``caps``, whose g1
        does not move with supply or temperature, so an integrator that
@@ -270,7 +271,7 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
      - In part. ``settle``, ``supply`` and ``reset`` start from the block's own
        CMFB balance, set by a bench source during the operating point only.
        ``settle`` prints the output common mode just before the first and
-       the last integrate edge: they differ by 2.6 to 6.2 mV on the
+       the last integrate edge: they differ by 2.8 to 6.3 mV on the
        extracted block, over the 1 mV the finding asks, so the deck prints
        the drift and voids nothing. The ``mc`` bench belongs to the next
        release step (``integrator:spec:mc_yield``).
@@ -289,7 +290,8 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        start on the schematic views at tt: 1.19 ns against the hand value
        of 1.19 ns. On the extracted block the decay is slower than the hand
        value, 1.8 ns at tt and 4.1 ns at ss; after N_RST periods the residue
-       from a 0.3 V start is 0.32 mV at tt, 0.71 mV at ss and 0.18 mV at ff.
+       from a 0.3 V start is 0.32 mV at tt, 0.70 mV at ss and 0.18 mV at ff,
+       and the project's row ``reset_diff`` (1 mV) is binding.
        The run at ss -40 C waits for the crossings report, and the rows wait
        for the output common mode (DR12).
    * - DR18

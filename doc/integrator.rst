@@ -1,88 +1,110 @@
 ..
    -----------------------------------------------------------------------
-   integrator.rst   Release 2 integrator cells datasheet
+   integrator.rst   Release 2 first integrator datasheet
    -----------------------------------------------------------------------
 
 ==================================
-BRASC Release 2 Integrator Cells
+BRASC Release 2 First Integrator
 ==================================
 
 1. Design
 =========
 
-The first integrator of the column ADC is built from cells that take their
-sizes from ``brasc.sizing``, whose report is ``doc/sizing.rst``. This sheet
-covers the cells drawn so far: the NMOS switches, the capacitor bank and the
-OTA with its bias generator. ``signoff run signoff/integrator.toml`` signs
-them off, judges g1 from the extracted bank and the gain and phase margin
-from the extracted OTA. The CMFB and the integrator as a whole follow, and
-their rows stay on ``signoff/pending`` until then.
+``integrator1`` is the first integrator of the second-order incremental
+column ADC, fully differential at 1.8 V: a telescopic cascode OTA with its
+own bias generator, a switched-capacitor common-mode feedback, Cs of 30 fF
+and Cint of 150 fF per half (g1 = 0.2), NMOS switches on two
+non-overlapping phases with delayed copies for the input side, a one-bit
+DAC and a differential reset. Every cell takes its sizes from
+``brasc.sizing``, whose report is ``doc/sizing.rst``.
+``signoff run signoff/integrator.toml`` signs off the block and each of its
+cells: ``switch_n`` cells, ``capbank``, ``ota``, ``cmfb_sc`` and
+``integrator1``.
+
+In phase 1 each half samples its input on Cs against VCMI, and the CMFB
+samples VCMO against ``vbref`` on Cm. In phase 2 the Cs top plate joins the
+summing node, the bottom plate takes the DAC level, and the charge lands on
+Cint; Cm lies between the output and ``vcmfb`` beside Cc. The p half's Cint
+runs from the OTA's ``vinp`` to its ``voutn``, which is the block's
+``voutp``, so the block's output follows its input:
+
+   d(voutp - voutn) = g1 ((vinp - vinn) - vdac),  vdac = +0.5 V when dp is
+   high, -0.5 V when dn is high.
+
+The sections below give the cells from the smallest up, then the block, the
+benches and the sign-off.
 
 2. Switches
 ===========
 
-Every switch is one nfet_01v8 device at L 0.15 um, split into fingers of at
-most 2 um with no dummies, its body and its p+ ring on ``vss``. The sizing
-gives each switch its width from the on-resistance at its own node voltage at
-ss, -40 C, with the gate at 1.62 V. Switches of equal width share one cell,
-named by the first role it serves. The ports are ``d``, ``s`` and ``g`` on
-met2 rails and ``vss`` on the ring.
+Every switch is one NMOS device at L 0.15 um in fingers of at most 2 um,
+without dummies, its body and its p+ ring on ``vss``. The sizing gives each
+switch its width from the on-resistance at its own node voltage at ss,
+-40 C, with the gate at 1.62 V. On most paths the switches in series times
+Cs stay under a quarter of T/10. The DAC switch, the input-side switch on
+phi2d and the transfer switch carry the integrating charge in phase 2, and
+in series they take half that budget, since their resistance times Cs was a
+fifth of the loop's time constant on the extracted block at ss. The CMFB
+switches are held to the quarter with Cm and come out at the least width,
+so that little channel charge lands on Cm. Switches of one model and width
+share one cell, named by the first role it serves. The ``d`` and ``s`` rails run 0.2 um past the
+device at each end, so that a met3 riser can leave each of them.
 
-The cells below are those of the current sizing. Size is the outline with the
-ring. Wiring is the extracted wiring capacitance of the cell, from the
-sign-off run named in section 5.
+The cells below are those of the current sizing. Size is the outline with
+the ring. Wiring is the extracted wiring capacitance of the cell in the
+sign-off run named in section 11.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 34 10 10 14 10
+   :widths: 22 38 14 8 10 8
 
    * - Cell
      - Roles
-     - W um
+     - Model, W um
      - Fingers
      - Size um
      - Wiring fF
    * - ``switch_n_input``
      - input
-     - 0.66
+     - nfet_01v8, 0.66
      - 1
      - 2.21 x 3.87
-     - 1.46
+     - 1.59
    * - ``switch_n_sample``
-     - sample, refn, reset_in, reset_out
-     - 0.42
+     - sample, reset_in, reset_out, cmfb_vcmo, cmfb_out
+     - nfet_01v8, 0.42
      - 1
      - 2.21 x 3.63
-     - 1.32
+     - 1.45
    * - ``switch_n_refp``
-     - refp
-     - 0.97
-     - 1
-     - 2.21 x 4.18
-     - 1.62
+     - refp, dac
+     - nfet_01v8, 3.28
+     - 2
+     - 2.65 x 4.85
+     - 2.74
    * - ``switch_n_transfer``
      - transfer
-     - 0.43
+     - nfet_01v8, 1.43
      - 1
-     - 2.21 x 3.64
-     - 1.32
-   * - ``switch_n_cmfb_vcmo``
-     - cmfb_vcmo
-     - 0.84
+     - 2.21 x 4.64
+     - 1.93
+   * - ``switch_n_refn``
+     - refn
+     - nfet_01v8, 0.55
      - 1
-     - 2.21 x 3.96
-     - 1.48
-   * - ``switch_n_cmfb_out``
-     - cmfb_out
-     - 1.92
+     - 2.21 x 3.76
+     - 1.47
+   * - ``switch_n_cmfb_bias``
+     - cmfb_bias, cmfb_ctrl
+     - nfet_01v8_lvt, 0.42
      - 1
-     - 2.21 x 4.87
-     - 1.94
+     - 2.21 x 3.63
+     - 1.45
 
-The CMFB switches on ``vbref`` and ``vcmfb`` are nfet_01v8_lvt, because
-nfet_01v8 would need more than three times the width near 0.75 V; the sizing
-report gives the figures. They are not ``switch_n`` cells and come with
-``cmfb_sc``. At L 0.15 um neighbouring gate contacts would stand closer than
+The two CMFB switches near 0.72 V, on ``vbref`` and ``vcmfb``, are
+nfet_01v8_lvt, because nfet_01v8 would need 5.9 times the width there. Their
+cell carries lvtn over the gate, 0.18 um beyond it, as Magic draws it on GDS
+output. At L 0.15 um neighbouring gate contacts would stand closer than
 poly.2, so the fingers of a switch share one poly bar below the row.
 
 3. Capacitor bank
@@ -92,7 +114,10 @@ poly.2, so the fingers of a switch share one poly bar below the row.
 units per half, the arrangement of ``capmim_array_l`` with its dummy ring, in
 a 54.53 um x 57.15 um outline. The top plates are the charge-summing side.
 Each slot track ends just past the last stub or junction it serves, which
-keeps the plates' capacitance to ``vss`` down.
+keeps the plates' capacitance to ``vss`` down. Every plate bus runs on up
+its own column between the bank's shields to the top edge, where its pin
+lies: the Cs top plates and summing nodes in met2 on the west side, the Cs
+bottom plates and outputs in met4 on the east side.
 
 The ports, in order, are the following.
 
@@ -119,34 +144,6 @@ The ports, in order, are the following.
      - mesh, shields, dummies and ring
      - ground
 
-Each plate's capacitance to ``vss`` in the extraction made by
-``signoff extract signoff/integrator.toml capbank`` is below, in fF. The
-sizing takes the larger half of each.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Half
-     - csin
-     - csout
-     - sum
-     - out
-   * - p
-     - 6.75
-     - 6.51
-     - 30.62
-     - 33.91
-   * - n
-     - 7.55
-     - 7.48
-     - 33.59
-     - 36.31
-
-In the same extraction the largest coupling between the halves is 0.004 fF,
-from ``out_p`` to ``out_n``, and no Cs plate couples more than 0.002 fF to a
-net other than its own terminals and ``vss``.
-
 4. OTA
 ======
 
@@ -163,12 +160,12 @@ input to ``voutp - voutn`` is positive.
 
 A local bias generator takes IBIAS, 10 uA from the column bias line, into an
 nfet diode of four fingers. One nfet finger mirrors a 2.5 uA branch into the
-pfet tail reference diode on ``vbp``. The tail is 30 fingers of that diode,
+pfet tail reference diode on ``vbp``. The tail is 32 fingers of that diode,
 and one finger each feeds the vbref replica and the NMOS cascode bias. The
 vbref replica is one load finger as a diode, so ``vbref`` is the gate voltage
 at which the loads carry half the tail current, which the CMFB aims at. The
 NMOS cascode gate ``vcn`` comes from three series nfet fingers of the bias
-row under one gate. The block draws 92.5 uA by design, IBIAS included.
+row under one gate. The block draws 97.5 uA by design, IBIAS included.
 
 The devices below are those of ``doc/sizing.rst`` section 13. Counts of the
 pair, cascodes and loads are per side.
@@ -185,31 +182,31 @@ pair, cascodes and loads are per side.
      - Net
    * - tail
      - pfet_01v8
-     - 30
+     - 32
      - 2.40
      - 1
      - vbp to ps
    * - pair
      - pfet_01v8
      - 4
-     - 5.85
+     - 6.24
      - 0.35
      - ps to xa, xb
    * - PMOS cascode
      - pfet_01v8
      - 10
-     - 3.39
+     - 3.62
      - 0.25
      - xa, xb to outputs
    * - NMOS cascode
      - nfet_01v8
      - 10
-     - 1.80
+     - 1.92
      - 0.25
      - outputs to ya, yb
    * - load
      - nfet_01v8
-     - 15
+     - 16
      - 2.29
      - 1
      - ya, yb to vss
@@ -241,7 +238,7 @@ pair, cascodes and loads are per side.
 4.2 Layout
 ----------
 
-The cell is 55.73 um x 53.54 um. Six rows stand from the top down: the tail
+The cell is 58.31 um x 54.28 um. Six rows stand from the top down: the tail
 row with the three bias pfets in its middle, the pair in the AABBBBAA order
 of ``diffpair_cc``, the two PMOS cascode rows side by side, the NMOS
 cascodes of both sides, the loads with the vbref replica between the two
@@ -308,35 +305,213 @@ section 7 of ``doc/sizing.rst``.
      - Sizing tail, pair mV
    * - VCMI, 0.195 V
      - 84
-     - 175
+     - 173
      - 102, 167
    * - VCMI - 0.16 V
-     - 237
-     - 18
+     - 236
+     - 16
      - none
 
-At the lower input the pair is 18 mV from leaving saturation. The test holds
+At the lower input the pair is 16 mV from leaving saturation. The test holds
 the tail at 50 mV or more at VCMI, both margins within 30 mV of the sizing,
 and each margin's move to the lower input within 20 mV of 0.16 V.
 
-5. The caps bench
+5. Common-mode feedback
+=======================
+
+5.1 Circuit
+-----------
+
+``cmfb_sc`` holds Cc of 5 fF from each output to ``vcmfb``, the load gates
+of the OTA, and Cm of 5 fF per side. In phase 1 each Cm is charged between
+VCMO and ``vbref``, the load-bias replica of the OTA; in phase 2 it lies
+between its output and ``vcmfb``, beside Cc. Over the cycles Cc then holds
+VCMO less ``vbref``, so the output common mode settles where the loads'
+gate voltage is ``vbref`` plus the gap between VCMO and the outputs. In
+phase 2 each output carries Cc and Cm, 10 fF, a third of Cs.
+
+The eight switches are below. Each is of the least width, so that little
+channel charge lands on the 5 fF plates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 18 20 20
+
+   * - Switch
+     - Between
+     - Phase
+     - Role
+     - Cell
+   * - ``vcmo_p``, ``vcmo_n``
+     - Cm top plate and ``vcmo``
+     - phi1
+     - cmfb_vcmo
+     - ``switch_n_sample``
+   * - ``bias_p``, ``bias_n``
+     - Cm bottom plate and ``vbref``
+     - phi1
+     - cmfb_bias
+     - ``switch_n_cmfb_bias``
+   * - ``out_p``, ``out_n``
+     - Cm top plate and the output
+     - phi2
+     - cmfb_out
+     - ``switch_n_sample``
+   * - ``ctrl_p``, ``ctrl_n``
+     - Cm bottom plate and ``vcmfb``
+     - phi2
+     - cmfb_ctrl
+     - ``switch_n_cmfb_bias``
+
+5.2 Layout
+----------
+
+The cell is 30.18 um x 19.50 um. The eight switches stand in one row 0.105
+um apart, their p+ rings joined in met1 and the gaps filled with psdm.
+Gates fall in met3 risers to the phi1 and phi2 tracks below the row; drains
+and sources rise to ten met4 tracks above it. The four capacitors, each a
+square capm of 1.43 um (5.00 fF at the kit's nominal values), sit above the
+tracks in the order Cm_p, Cc_p, Cc_n, Cm_n. A bottom plate drops straight
+to its track; a top plate leaves in met4 beyond Magic's capm.11 distance
+and drops in met3. Each capacitor's two risers come down between the risers
+of the switch row, which is why the switches stand one capacitor pitch
+apart in pairs. Each output's track lies between its own side's Cm plates,
+and ``vcmfb`` lies as far from one output as from the other. A p+ ring on
+``vss`` and an n+ ring in an annular n-well on ``vdd`` surround the cell;
+the well ring collects substrate carriers before they reach the switched
+plates, and is the cell's use of ``vdd``.
+
+Every port but ``vss`` is a met4 track across the whole cell, with 4 um at
+each end where no riser of the cell stands, so the cell above or below lands
+its own risers there. ``vss`` is the p+ ring.
+
+6. Integrator
+=============
+
+6.1 Ports and timing
+--------------------
+
+The ports, in order, are below. The clock generator, comparator and DAC
+logic are outside the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Edge
+     - Use
+   * - ``vinp``, ``vinn``
+     - right
+     - differential input, common mode 0.35 V, plus or minus 0.2 V a side
+   * - ``vrefp``, ``vrefn``
+     - right
+     - DAC levels, 0.60 V and 0.10 V
+   * - ``dp``, ``dn``
+     - left
+     - DAC selects: ``dp`` puts VREFP on the p half and VREFN on the n half
+       in phase 2, ``dn`` the reverse
+   * - ``vcmi``, ``vcmo``
+     - right
+     - OTA input common mode, 0.195 V, and output common mode, 0.465 V
+   * - ``voutp``, ``voutn``
+     - right
+     - outputs
+   * - ``ibias``
+     - right
+     - 10 uA from the column bias line
+   * - ``phi1``, ``phi1d``, ``phi2``, ``phi2d``
+     - left
+     - the two phases and their delayed copies
+   * - ``rst``
+     - left
+     - reset
+   * - ``vdd``, ``vss``
+     - OTA, ring
+     - supply, on the OTA's n+ ring, and ground, on the outer p+ ring
+
+The clock runs at 100 MHz. phi1 is high for the first 4.8 ns of each 10 ns
+period and phi2 from 5.0 ns to 9.8 ns; phi1d and phi2d follow them 0.2 ns
+later on both edges. The switches on the Cs top plates (sample, transfer)
+take phi1 and phi2, those on the input side (input, dac) the delayed
+copies, so a top plate is always let go first. ``dp`` and ``dn`` change
+while phi2d is low and are never high together. ``rst`` rises at the start
+of a phase 1 and falls at the end of one; while it is high, the DAC logic
+holds ``dp`` and ``dn`` low, so no reference reaches Cs during the reset.
+
+6.2 Layout
+----------
+
+The block is 60.74 um wide and 176.01 um tall, one column. From the bottom
+up: ``capbank``; seven gate tracks; one row of the fifteen switches; 23
+signal tracks; ``cmfb_sc``; twelve upper tracks; the OTA. An outer p+ ring
+on ``vss`` surrounds all of it, joined in met1 to the rings of the bank, the
+switch row and the OTA, and in met4 to the ring of ``cmfb_sc``, which lies
+inside its n-well ring. Wiring runs vertically in met3 and horizontally in
+met4, and in met4 over the OTA, which has none.
+
+The capbank's buses leave its top edge in two met2 bundles. On the west,
+each half's Cs top plate and summing node stand side by side, one node in
+phase 2, and a vss shield parts the two halves; the summing nodes run on
+past ``cmfb_sc`` to the upper tracks. On the east the Cs bottom plates and
+outputs, all driven, stand 1.7 um apart without shields, and the outputs
+run on to the upper tracks as well. Wherever a track of a summing node or
+Cs top plate could face one of the other half, a vss track lies between
+them. In the switch row no summing-node or Cs top-plate riser of one half
+stands beside one of the other half. phi1 and phi2 reach ``cmfb_sc`` by
+risers 1 um outside the bank, away from its buses.
+
+The nets reach the OTA by met4 drawn straight over it and via stacks at
+clear places on their pins: the summing nodes on the pair's gate rails,
+``vcmfb``, ``ibias`` and ``vdd`` on their rails, ``vbref`` on its trunk, and
+each output by a met3 stub 3.5 um sideways from its trunk, so that its met4
+stands apart from ``vbref``'s and the summing nodes'. Inner nets are
+labelled for the benches' probes: ``sum_p``, ``sum_n``, ``csout_p``,
+``csout_n``, ``csin_p``, ``csin_n``, ``dac_p``, ``dac_n``, ``vcmfb``,
+``vbref`` and the OTA's own.
+
+LVS of the block is flat against the kit's devices of every cell, with no
+black box. The block is 60.74 um wide against the 20 um stretch row of a
+column pitch.
+
+7. The caps bench
 =================
 
-``benches/caps.py`` reads the extracted bank. Every kit MIM device at the
-corner's model values and every extracted wiring capacitor between two nets
-counts. In phase 2 each half's ``csout`` and ``sum`` form one summing node at
-virtual ground. The bench solves the charge balance of both summing nodes
-with every coupling in, and prints g1 of each half under differential drive,
-the differential coefficient ``g1_diff`` and the largest coupling between the
-halves. It fails any coupling between the halves above 0.3 fF, and any input
-it cannot read.
+``benches/caps.py`` reads the extracted ``integrator1``. Every kit MIM device
+at the corner's model values and every extracted wiring capacitor between
+two nets counts. The bench solves the charge balance of both halves over a
+cycle and prints g1 of each half, the differential coefficient ``g1_diff``
+and the couplings between the halves.
 
-A charge-transfer simulation of the extracted bank with an ideal amplifier
-in ``tests/test_crosscheck_caps.py`` gives the same coefficient within 1 %,
-with and without 2 fF planted between the halves.
+The balance follows where charge can reach. Each summing node is held at
+virtual ground in both phases, and each Cs top plate is held at VCMI in
+phase 1 and joins its summing node in phase 2. An input plate moves from the
+DAC level to the input and back each cycle, so a coupling from it to a
+summing node carries only the change of the DAC level from one cycle to the
+next, while a coupling to a Cs top plate carries input charge: in a transient
+of the block, 2 fF from ``csin_p`` to ``csout_n`` moved g1 to 0.193, and the
+same 2 fF to ``sum_n`` left it at 0.199. The bench therefore takes the input
+plates through the Cs top plates only and the outputs through both. It
+fails a coupling between the halves above 0.3 fF that moves charge into a
+summing node or Cs top plate, prints it as ``coupling_charge_ff``, and prints
+the largest of the others, between the two summing nodes or the two outputs,
+as ``coupling_inert_ff``. It fails any net it cannot class as static, DAC,
+clock or OTA node.
 
-6. The gain and loop benches
-============================
+Section 11 names the run. There g1 lies between 0.19903 and 0.19956 for
+either half at every corner; ``coupling_charge_ff`` is 0.13 fF and
+``coupling_inert_ff`` 3.3 fF, between the summing nodes. The Cs plates
+couple no more than 0.29 fF to any other charge net.
+
+A transient of ``integrator1`` on the schematic views at tt with a held
+phase 2 gives the step gain; corrected by 1/(1 + 1/(beta G)) with G from the
+gain bench it lies within 1 % of the bench's ``g1_diff`` on the committed
+copy of the extraction (``tests/test_crosscheck_caps.py``), with and without
+2 fF planted, and the planted copy of DR19 fails the bench
+(``tests/test_caps.py``).
+
+8. The gain, loop, settle and supply benches
+============================================
 
 ``benches/gain.sp`` runs on the extracted ``ota`` with IBIAS from a bench
 source. A bench common-mode source holds the outputs at VCMO through
@@ -344,40 +519,185 @@ source. A bench common-mode source holds the outputs at VCMO through
 for differential outputs of -0.36 V and +0.36 V, and the input alone is then
 swept between them in 240 steps. ``gain_min_db`` is the least local slope
 over outputs from -0.3 V to +0.3 V, with the slopes at the two ends taken on
-their own. The deck prints its operating point at output 0 V and the input
-offset, and voids the run when the output common mode strays more than 10 mV
-from VCMO anywhere in the range.
+their own. The deck voids the run when the output common mode strays more
+than 10 mV from VCMO anywhere in the range.
 
 ``benches/loop.sp`` assembles the phase 1 arrangement from extracted cells:
-the ``ota``, the Cint of ``capbank`` from each summing node to its output,
-the ``switch_n`` cells of phase 1 with the input and sample switches on and
-the transfer, reference and reset switches off, 30 fF of next-stage load and
-5 fF of Cc from each output to ``vcmfb``. Cc is a bench capacitor until
-``cmfb_sc`` is drawn. A differential Tian probe breaks the loop between each
-summing node and its OTA input. ``vcmfb`` and the summing nodes take their
-DC bias through 1 GH inductors, the summing nodes at VCMI less a bounded
-share of the differential output, so the OTA's offset cannot push the
-outputs apart. ``pm_deg`` is 180 degrees plus the phase of the return ratio
-at its unity crossing. The deck voids the run as the gain deck does.
+the ``ota``, the Cint of ``capbank``, the switch cells of the block in their
+phase 1 state, 30 fF of next-stage load and ``cmfb_sc`` with phi1 high. A
+differential Tian probe breaks the loop between each summing node and its
+OTA input. ``vcmfb`` and the summing nodes take their DC bias through 1 GH
+inductors (DR6). ``pm_deg`` is 180 degrees plus the phase of the return ratio
+at its unity crossing. ``benches/ringing.sp`` steps 1 uA differentially into
+the outputs of the same arrangement; on the schematic views its margin from
+the log decrement lies within 5 degrees of ``pm_deg`` at tt and ss
+(``tests/test_crosscheck_loop.py``). On the extracted cells the ringing is
+too damped to read: the undershoot is about 1 uV.
 
-Each figure has a second calculation at tt, on the schematic views. For
-the gain, the telescopic formula with the gm and gds of pair, cascodes and
-load at the centre operating point lies within 20 % of ``gain_centre_db``
-(``tests/test_crosscheck_gain.py``). For the phase margin,
-``benches/ringing.sp`` steps 1 uA differentially into the outputs of the
-same arrangement, and the log decrement of the ringing, through the damping
-of a two-pole loop, gives a margin within 5 degrees of ``pm_deg`` at tt and
-ss (``tests/test_crosscheck_loop.py``). The probe itself is held against the
-directly broken loop of a stand-in OTA with an input capacitance copy
-(``tests/test_loop_bench.py``).
+``benches/settle.sp`` runs the extracted block with its clocks. The run
+starts in reset from the block's own CMFB balance: during the operating
+point a bench source holds ``vcmfb`` where Cc's voltage equals Cm's, and its
+switch opens at 0.5 ns (DR16). After three ordinary periods, the 0.3 V step
+(input -0.2 V against the DAC at -0.5 V) and then the largest legal step
+(+0.4 V against -0.5 V) each get a phase 2 held for 50 ns with the clocks
+stopped. Each output carries the next stage's 30 fF and the comparator's
+5 fF. ``error_pct`` is the larger of the two errors, each the output at the
+middle of the fall that would have closed the 4.8 ns slot against the output
+at the end of the hold, over the step the output makes. The deck also prints
+the summing nodes' common mode at each measured fall, and the output common
+mode just before the first and the last measured phi2 rise.
 
-7. Sign-off
-===========
+``benches/supply.sp`` averages the current from VDD over ten periods after
+two settling periods, with IBIAS drawn from VDD. On the schematic views at tt
+it gives 95.05 uA, 2.5 % under the 97.5 uA that the branches of section 12
+of ``doc/sizing.rst`` add up to (``tests/test_crosscheck_supply.py`` holds
+5 %).
+
+9. Reset
+========
+
+While ``rst`` is high, each summing node is tied to VCMI and the two
+outputs to each other, the clocks run, and the CMFB holds the output common
+mode. ``rst`` rises at the start of a phase 1 and falls at the end of one,
+N_RST = 9 periods later (section 9 of ``doc/sizing.rst``). The DAC logic
+holds ``dp`` and ``dn`` low meanwhile; with a decision held instead, each
+phase 2 kicks the summing nodes by Cs times 0.5 V, and the last kick has
+one phase 1 to decay, which left 4.6 mV at ss.
+
+``benches/reset.sp`` runs the extracted block twice. From power-up every
+node starts at 0 V, and supply, references and IBIAS ramp up in 2 ns with
+the clocks running. From a 0.3 V start, the operating point holds the
+outputs 0.3 V apart and the summing nodes at VCMI through bench switches
+that open at 0.5 ns, with the DR16 balance on ``vcmfb``, and ``rst`` rises
+with the second phase 1. At the instant ``rst`` starts to fall the deck
+prints the differential output (``diff_mv``), the output common mode against
+VCMO (``ocm_mv``) and the summing nodes' common mode against VCMI
+(``icm_mv``), each the larger of the two starts, and each start's own
+values. The project's rows are 1 mV, 5 mV and 5 mV (DR17). The figures of
+the run named in section 11 are below, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, start
+     - tt
+     - ss
+     - ff
+   * - diff, power-up
+     - 0.01
+     - 0.07
+     - 0.01
+   * - diff, 0.3 V
+     - 0.32
+     - 0.70
+     - 0.18
+   * - ocm, power-up
+     - 247
+     - 238
+     - 251
+   * - ocm, 0.3 V
+     - 16.7
+     - 12.4
+     - 24.2
+   * - icm, power-up
+     - 2.9
+     - 6.5
+     - 0.6
+   * - icm, 0.3 V
+     - 0.39
+     - 0.45
+     - 0.38
+
+The differential residue is met from both starts at every corner, and its
+row ``reset_diff`` is binding. The two common-mode rows are not met, print
+as stretch rows, and ``unbuilt:case:reset_release`` stays on the pending
+list:
+
+- After power-up the bias generator's ``vbp`` node, pulled down by one
+  2.5 uA branch against the gates of 32 tail fingers, settles only after
+  about 12 periods. The outputs then sit at the supply, and the CMFB walks
+  ``vcmfb`` up by a few tens of millivolts a period, since each Cm shares its
+  5 fF of charge with about 190 fF of load gates as well as with Cc. In a
+  trial of the bench with ``rst`` held for 30 periods, on the schematic views
+  at tt, the outputs left the supply after about 28 periods. Nine periods
+  cover the discharge between conversions, not the start after power-up.
+- From the 0.3 V start the output common mode settles 12 to 25 mV over VCMO.
+  The SC CMFB's balance holds Cc at Cm's voltage only up to the charge that
+  its switches leave on the 5 fF plates each cycle; a tenth of a femtocoulomb
+  there is 20 mV. Cc and Cm together may add no more than a third of Cs to
+  each output (plan section 6.1), which caps them at 5 fF each.
+
+The decay of a 0.3 V start on the schematic views at tt has a time constant
+of 1.19 ns, the hand value of DR17 (``tests/test_crosscheck_reset.py``,
+within 30 %). On the extracted block it is slower, 1.8 ns at tt and 4.1 ns
+at ss against hand values of 1.19 ns and 1.77 ns.
+
+10. Common mode in operation
+============================
+
+The output common mode moves between the phases. In phase 2 Cs joins each
+summing node, and Cm joins Cc; both carry a little common-mode charge, and
+with only 5 fF of Cc and Cm against the load gates the CMFB corrects it
+slowly. In the settle run on the extracted block the output common mode just
+before the first and the last measured integrate edge differs by 2.8 to
+6.3 mV, against the 1 mV of DR16, and the deck prints the drift as
+``ocm_drift_mv`` without voiding the run. The summing nodes' common mode at
+each measured fall lies 9 to 18 mV over VCMI, within the 20 mV of DR2.
+
+``tests/test_cmfb_follows_vcmo.py`` steps VCMO by 100 mV at tt on the
+schematic views (DR3). Ten periods later the output common mode at the end
+of phase 2 lies 7 mV from the new VCMO, which the test holds. At the end of
+phase 1 it lies 41 mV over it, kept as a strict xfail in the same file.
+
+11. Sign-off
+============
 
 ``signoff run signoff/integrator.toml`` runs drc, lvs, pex, lef and the
-rebuilt views on every cell above, the ``caps`` bench and the ``gain`` and
-``loop`` benches at tt, ss and ff on the extracted netlists, and five
-faults.
+rebuilt views on every cell, the ``caps``, ``gain``, ``loop``, ``settle``,
+``supply`` and ``reset`` benches on the extracted netlists at tt, ss and ff
+(``supply`` at tt only, as its row asks), and seven faults. The run of the
+sources committed with this sheet ended SIGNOFF OPEN: every check passed,
+and only ``mc_yield``, whose bench is not written yet, stays open on
+``signoff/pending``. ``doc/integrator_figures.rst`` holds its figure table,
+written from that run by ``python3 -m brasc.datasheet integrator``. The
+binding rows came out as below, each at its worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Row
+     - Limit
+     - Worst
+     - tt, ss, ff
+   * - dc_gain
+     - at least 46 dB
+     - 47.84 dB at ss
+     - 53.42, 47.84, 55.75
+   * - settling_error
+     - at most 4 %
+     - 2.39 % at ss
+     - 1.29, 2.39, 0.96
+   * - phase_margin
+     - at least 45 deg
+     - 71.45 deg at ss
+     - 71.52, 71.45, 71.70
+   * - supply_current
+     - at most 100 uA at tt
+     - 95.11 uA
+     - 95.11 at tt
+   * - g1
+     - 0.196 to 0.204
+     - 0.19903 at ff
+     - 0.19903 to 0.19956
+   * - reset_diff
+     - at most 1 mV
+     - 0.70 mV at ss
+     - 0.32, 0.70, 0.18
+
+The stretch rows print: the block is 60.74 um wide against 20 um, and the
+reset common-mode rows miss as section 9 gives. The faults are these.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +712,12 @@ faults.
    * - ``capbank_mim_spacing_cut``
      - one bank unit moves under capm.2a
      - ``drc``
+   * - ``integrator1_mim_spacing_cut``
+     - the same patch, judged on the block
+     - ``drc:integrator1/capm.2a``
    * - ``cascode_l_minimum``
-     - both OTA cascode rows drawn at L 0.15 um, widths kept
+     - both OTA cascode rows drawn at L 0.15 um, widths kept; only the ota is
+       rebuilt, since its row judges the ota alone
      - ``spec:dc_gain``
    * - ``tail_via_removed``
      - the via2 joining the tail rail to the ``ps`` trunk is left out
@@ -401,37 +725,14 @@ faults.
    * - ``ota_guard_ring_segment_deleted``
      - the left side of the OTA's outer p+ ring is left out
      - the ring check, naming that ring
+   * - ``integrator1_guard_ring_segment_deleted``
+     - the left side of the block's outer p+ ring is left out
+     - the ring check, naming that ring
 
-The figures of that run are in ``doc/integrator_figures.rst``. Under
-``cascode_l_minimum`` the least gain of the same run is given below against
-the end gain that section 11 of ``doc/sizing.rst`` predicts.
+Every fault was caught in that run. Under ``cascode_l_minimum`` the least
+gain is 45.58, 43.06 and 44.89 dB at tt, ss and ff, against the 45.1, 45.3
+and 44.7 dB that section 11 of ``doc/sizing.rst`` predicts; each lies within
+the 25 % of DR9 in linear terms.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - Gain under the fault dB
-     - Sizing prediction dB
-     - Linear ratio
-   * - tt
-     - 45.47
-     - 45.1
-     - 1.04
-   * - ss
-     - 42.94
-     - 45.3
-     - 0.76
-   * - ff
-     - 44.76
-     - 44.7
-     - 1.01
-
-Each lies within the 25 % of DR9. The same run gives 53.44, 47.91 and
-55.68 dB without the fault, where section 8 of the sizing report predicts
-56.3, 54.3 and 58.1 dB at the swing ends: the sizing's end estimate, with
-each cascode keeping 0.25 V, reads high at ss, where the NMOS cascode nears
-its edge at the low output.
-
-The remaining integrator rows have no bench yet and stay on
-``signoff/pending``.
+The run took 8 minutes 55 seconds on this 8-core machine, 21 minutes of
+processor time, 6 minutes 12 seconds of it in the faults.

@@ -240,8 +240,11 @@ the schematic pairs at the bench's bias, tt, run while writing this section.
 
 Every ring is a closed tap annulus 0.29 um wide with licon, li1, mcon and met1
 on all four sides, drawn by one generator, ``brasc/primitives/guard.py``.
-Along each side the licon cuts stand 0.34 um apart and the mcon cuts 0.36 um
-apart, centre to centre. Each cell records every ring it draws, with its
+Along each side the licon and mcon cuts run from one end of the side to the
+other at most 0.9 um apart, centre to centre, inside the 1 um of ``ring.1``.
+At the cut rules' least pitch every cut became a node of the full RC
+extraction, and the vss network of the integrator's OTA alone held 14,000
+resistors, which made its transient benches too slow to run. Each cell records every ring it draws, with its
 implant, its net and the outer box of its tap, and the ring check of 5.2
 holds the GDS to that record.
 
@@ -314,8 +317,7 @@ it, so ``tests/test_rules.py`` compares only the kit rules with the kit decks
 and holds ``ring.1`` to be absent from both. Neighbouring cuts are the next
 ones along the ring, corners included, so a missing corner cut counts. For
 each ring and cut layer the check names the widest gap and counts the others.
-The widest gap in any built ring is 0.61 um, between licon cuts across a
-corner of the ring of ``capmim_array_m``.
+The widest gap in any built ring is 0.9 um, along the sides.
 
 The check prints one line per file, ``PASS NAME`` or ``FAIL NAME:`` with its
 problems joined by semicolons. Positions are in um. A declared ring is named
@@ -1304,23 +1306,23 @@ row ``pnp_dvbe_error`` allows at most 3 %.
      - ss, 85 C
      - ff, -40 C
    * - ``pnp_array_s``
-     - 1.234 %
-     - 1.360 %
-     - 1.101 %
+     - 1.236 %
+     - 1.361 %
+     - 1.105 %
    * - ``pnp_array_m``
-     - 1.234 %
-     - 1.360 %
-     - 1.101 %
+     - 1.236 %
+     - 1.361 %
+     - 1.105 %
    * - ``pnp_array_l``
-     - 1.232 %
-     - 1.358 %
-     - 1.098 %
+     - 1.234 %
+     - 1.359 %
+     - 1.102 %
 
-All three arrays meet the row at every corner, with at least 1.64 % to
+All three arrays meet the row at every corner, with at least 1.63 % to
 spare. On the schematic views the three arrays read alike, 1.214 % at tt,
 1.344 % at ss and 1.074 % at ff
 (``signoff sim signoff/primitives.toml pnparrays --corner CORNER --schematic``),
-so the extracted wiring adds 0.014 % to 0.027 %.
+so the extracted wiring adds 0.015 % to 0.031 %.
 
 8.8 Cross-Check
 ---------------

@@ -99,3 +99,18 @@ def test_command_line_fails_without_values(tmp_path, capsys):
     assert datasheet.main(["primitives", "--values", str(tmp_path / "none.csv"),
                            "--out", str(tmp_path / "out.rst")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_rows_of_the_limits_file_and_the_configuration_join(tmp_path):
+    locked, own = tmp_path / "x.limits.toml", tmp_path / "x.toml"
+    locked.write_text('[[spec]]\nname = "g1"\nfigure = "caps.g1"\nmin = 0.196\n')
+    own.write_text('[[spec]]\nname = "reset_diff"\nfigure = "reset.diff_mv"\nmax = 1.0\n')
+    assert sorted(datasheet.read_limits(locked, own)) == ["g1", "reset_diff"]
+
+
+def test_a_row_given_in_both_files_fails(tmp_path):
+    locked, own = tmp_path / "x.limits.toml", tmp_path / "x.toml"
+    for path in (locked, own):
+        path.write_text('[[spec]]\nname = "g1"\nfigure = "caps.g1"\nmin = 0.196\n')
+    with pytest.raises(datasheet.DatasheetError, match="row g1 is given twice"):
+        datasheet.read_limits(locked, own)

@@ -41,7 +41,7 @@ mismatch. Its last line gives the verdict, and only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
 is on the open list `signoff/pending`. `make test` runs two configurations:
 `signoff/primitives.toml` for the Release 1 library and
-`signoff/integrator.toml` for the integrator cells drawn so far.
+`signoff/integrator.toml` for the first integrator and its cells.
 
 The layout and simulation tools (Magic, netgen, KLayout, ngspice) and the
 sky130A process kit under `$PDK_ROOT` come with the machine.
@@ -56,10 +56,10 @@ The package `brasc` uses gdstk (GDS writing and reading), NumPy and klayout
 
 | Path | Content |
 |---|---|
-| `brasc/layout/` | Cell model, layers and rule table, drawing helpers, GDS writer |
+| `brasc/layout/` | Cell model, layers and rule table, drawing and routing helpers, GDS writer |
 | `brasc/netlist/` | SPICE and LEF writers |
 | `brasc/primitives/` | Finger rows, guard rings and one module per primitive family |
-| `brasc/cells/` | Integrator cells: the `switch_n` switches, `capbank` and `ota` |
+| `brasc/cells/` | Integrator cells: the `switch_n` switches, `capbank`, `ota`, `cmfb_sc` and the whole `integrator1` |
 | `brasc/sizing.py`, `brasc/tables.py` | Settling-driven sizing and the table reader it uses |
 | `benches/` | ngspice decks, bench scripts and the gm/ID and switch tables |
 | `brasc/build.py` | Builds every listed cell |
