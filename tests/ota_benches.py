@@ -65,6 +65,19 @@ def fingers(role, view=OTA_VIEW):
     return count
 
 
+def block_standin(lines):
+    """A behavioural integrator1 with its bias nets tied off and the given element lines."""
+    return "\n".join([
+        ".subckt integrator1 vinp vinn vrefp vrefn dp dn vcmi vcmo voutp voutn ibias phi1 phi1d phi2 phi2d "
+        "rst vdd vss",
+        "Rbias ibias vss 10k",
+        "Vbref vbref vss 0.66",
+        "Rcmfb vcmfb vss 1e6",
+        *lines,
+        ".ends integrator1",
+    ])
+
+
 def run_standin(deck_text, standin, folder, name="standin", cells=()):
     """A deck with a behavioural ota, the named cells' views and, with cells, the tt models.
 

@@ -29,12 +29,7 @@ def standin(powerup, charged, start=0.3):
         return f"{{powerup * {powerup[index]!r} + (1 - powerup) * {charged[index]!r}}}"
     diff, ocm, icm = (pick(index) for index in range(3))
     vod = f"({start!r} + ({diff} - {start!r}) * v(rst) / {{vdd}})"
-    return "\n".join([
-        ".subckt integrator1 vinp vinn vrefp vrefn dp dn vcmi vcmo voutp voutn ibias phi1 phi1d phi2 phi2d "
-        "rst vdd vss",
-        "Rbias ibias vss 10k",
-        "Vbref vbref vss 0.66",
-        "Rcmfb vcmfb vss 1e6",
+    return ota_benches.block_standin([
         f"Bp    out_p vss V = v(vcmo) + {ocm} + 0.5 * {vod}",
         f"Bn    out_n vss V = v(vcmo) + {ocm} - 0.5 * {vod}",
         "Rp    out_p voutp 1k",
@@ -43,7 +38,6 @@ def standin(powerup, charged, start=0.3):
         f"Bsn   in_n vss V = v(vcmi) + {icm}",
         "Rsp   in_p sum_p 1k",
         "Rsn   in_n sum_n 1k",
-        ".ends integrator1",
     ])
 
 

@@ -22,15 +22,7 @@ VG_BAND = 0.020               # V, virtual-ground common mode against VCMI (DR2)
 
 def run(folder, text=None, cells=CELLS, name="settle"):
     """The deck at tt on the named views; returns what it printed and whether the run failed."""
-    lines = (text or DECK.read_text()).splitlines()
-    deck = "\n".join([lines[0], spice_run.header("tt", cells).rstrip(), *lines[1:]]) + "\n"
-    try:
-        return spice_run.run(deck, folder, name), False
-    except spice_run.SpiceError:
-        log = folder / f"{name}.log"
-        if not log.is_file():
-            raise
-        return log.read_text(), True
+    return ota_benches.run_standin(text or DECK.read_text(), "", folder, name, cells)
 
 
 def replaced(text, old, new):

@@ -31,19 +31,13 @@ def standin(pulse_at):
     """integrator1 drawing the planted current; the pulse starts at pulse_at, in s."""
     edge = 1e-12
     end = pulse_at + PULSE_WIDTH
-    return "\n".join([
-        ".subckt integrator1 vinp vinn vrefp vrefn dp dn vcmi vcmo voutp voutn ibias phi1 phi1d phi2 phi2d "
-        "rst vdd vss",
-        "Rbias ibias vss 10k",
-        "Vbref vbref vss 0.66",
-        "Rcmfb vcmfb vss 1e6",
+    return ota_benches.block_standin([
         "Rp    voutp vss 1e6",
         "Rn    voutn vss 1e6",
         f"Ifixed vdd vss {FIXED!r}",
         f"Bclock vdd vss I = {CLOCK!r} * v(phi2) / {VDD!r}",
         f"Bbit   vdd vss I = {BIT!r} * v(dn) / {VDD!r}",
         f"Ipulse vdd vss PWL(0 0 {pulse_at!r} 0 {pulse_at + edge!r} {PULSE!r} {end!r} {PULSE!r} {end + edge!r} 0)",
-        ".ends integrator1",
     ])
 
 
