@@ -1160,12 +1160,12 @@ def report(found):
                      f"branch pairs beside the bias branches of section 12, so the tail takes that, "
                      f"{chosen.current / least:.2f} times the least current. There the estimate's worst "
                      f"error is {worst:.2f} %"
-                     + (f", over the row; the extracted block settles faster than the estimate, and the "
-                        f"``settle`` bench on it decides. " if worst > SETTLING_LIMIT else ". "))
+                     + (", over the row; the extracted block settles faster than the estimate, and the "
+                        "``settle`` bench on it decides. " if worst > SETTLING_LIMIT else ". "))
     else:
         text += f"The reference's 1.4 times current margin makes the tail {uA(chosen.current)} uA. "
-    text += (f"Where section 3 shows tau above T/10, the two-pole estimate still settles within "
-             f"the row; equation 6.12 is given as the reference's single-pole measure.\n")
+    text += ("Where section 3 shows tau above T/10, the two-pole estimate still settles within "
+             "the row; equation 6.12 is given as the reference's single-pole measure.\n")
     parts.append(text)
     parts.append("Equation 6.2 asks the output to slew the whole step over beta within the window, "
                  "which assumes switches of no resistance. Section 5.4 of the reference calls that "

@@ -2,8 +2,6 @@
 # test_cells.py   Drawn primitives against their own descriptions
 # ----------------------------------------------------------------------
 
-import re
-
 import klayout.db as kdb
 import pytest
 

@@ -8,7 +8,7 @@ in met4, with met4 also used vertically over cells that have no met4.
 import numpy as np
 
 from brasc.layout import sky130
-from brasc.layout.draw import grow, snap
+from brasc.layout.draw import snap
 from brasc.layout.shapes import CellError
 
 R = sky130.rule
