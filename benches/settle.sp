@@ -170,6 +170,7 @@ tran 0.1n $&run_end
 let out = v(voutp) - v(voutn)
 let ocm = (v(voutp) + v(voutn)) / 2
 let vgcm = (v(xintegrator.sum_p) + v(xintegrator.sum_n)) / 2
+wrdata settle_wave.txt out v(phi2)
 
 * ---- readings -------------------------------------------------------------------
 * A failed measure keeps this mark, so the figure is then left out.
