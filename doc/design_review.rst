@@ -51,8 +51,9 @@ The table below keeps them in the review's order.
        operating point of the extracted ``ota`` at ss, -40 C, 1.62 V and
        holds the tail at 50 mV or more (84 mV in the run given in section 4.3
        of ``doc/integrator.rst``). The pair's well is tied to its source in
-       ``diffpair_cc`` and in ``ota`` (see DR15). The corner-crossings report
-       is not written yet (``unbuilt:report:corner_crossings``).
+       ``diffpair_cc`` and in ``ota`` (see DR15). Section 6 of
+       ``doc/corner_crossings.rst`` gives the same operating point on the
+       ``ota`` that the crossing run extracted: 83.6 mV of tail margin.
    * - DR2
      - Reset across Cint parks the OTA inputs at VCMO and starves the tail in
        the first integrate phase.
@@ -62,13 +63,12 @@ The table below keeps them in the review's order.
      - Settle run from reset release with the 0.9 V step in the first integrate
        phase, at ss and at the ss -40 C crossing, virtual-ground common mode
        within 20 mV of VCMI at each phi2 fall.
-     - In part. ``benches/settle.sp`` on the extracted ``integrator1``
-       prints the virtual-ground common mode at each measured phi2 fall;
-       it lies 9 to 18 mV over VCMI at tt, ss and ff (section 10 of
-       ``doc/integrator.rst``). The run starts one phase 1 after reset
-       release rather than with the 0.9 V step in the first integrate
-       phase, and the ss -40 C crossing is not run yet
-       (``unbuilt:report:corner_crossings``).
+     - Yes. ``benches/release.sp`` holds ``rst`` for N_RST periods from a
+       0.3 V output and puts the 0.9 V step in the first integrate phase
+       after the release; at ss and ss -40 C the summing nodes' common mode
+       lies within 3.7 mV of VCMI at each of twelve phi2 falls (section 7
+       of ``doc/corner_crossings.rst``). ``benches/settle.sp`` prints the
+       same at its measured falls, 9 to 18 mV over VCMI at tt, ss and ff.
    * - DR3
      - The CMFB reference ``vbref`` was connected to nothing, yet LVS matched.
      - blocker
@@ -111,7 +111,10 @@ The table below keeps them in the review's order.
        the CMFB switches at vbref and at the outputs become nfet_01v8_lvt with
        the reason given. ``tests/test_crosscheck_switch.py`` holds the
        extracted ``switch_n_refp`` charging Cs at 0.6 V within 20 % of the
-       table's R times C. The settle bench comes with ``integrator1``.
+       table's R times C. At the ss -40 C crossing the settle bench's 0.9 V
+       step settles to 0.68 %, and in the release run the output common mode
+       lies 3.5 mV from VCMO after 12 periods (sections 4 and 7 of
+       ``doc/corner_crossings.rst``).
    * - DR6
      - AC benches have no DC operating point at the floating CMFB and input
        nodes.
@@ -137,7 +140,11 @@ The table below keeps them in the review's order.
      - G is measured inside the ``integrator1`` transient from phi2 holds.
      - At tt without mismatch, transient G within 10 % of the ``gain`` bench;
        one seed run twice gives the same G.
-     - No. Belongs to the ``mc`` bench. DR14 below refines where G is taken.
+     - Yes. ``benches/mc.sp`` reads G from 20 ns phi2 holds inside the
+       ``integrator1`` transient that also gives the sample's settling
+       error. ``tests/test_mc_bench.py`` runs one mismatch seed twice on
+       the schematic views at tt and gets the same G; the comparison with
+       the ``gain`` bench is under DR14.
    * - DR8
      - Single-pole sizing and its cross-check are off by about three times.
      - serious
@@ -165,8 +172,13 @@ The table below keeps them in the review's order.
      - In part. Section 11 of ``doc/sizing.rst`` predicts both faults at tt,
        ss and ff. ``cascode_l_minimum`` is planted and fails ``spec:dc_gain``
        in ``signoff run signoff/integrator.toml``; its figures are in section
-       7 of ``doc/integrator.rst``. The pair-width fault comes with the settle
-       bench, open under ``unbuilt:fault:input_pair_w_quartered``.
+       11.4 of ``doc/integrator.rst``, within 25 % of the prediction.
+       ``input_pair_w_quartered`` is planted and fails
+       ``spec:settling_error`` at every corner, with 7.24, 11.64 and 4.59 %
+       at tt, ss and ff against predictions of 12.54, 18.35 and 7.21 %: 36 to
+       42 % under the prediction, outside the 25 % asked, as the extracted
+       block settles better than the estimate without the fault too (DR8).
+       A listed miss.
    * - DR10
      - The CI time budget did not hold the integrator's transients.
      - serious
@@ -175,8 +187,14 @@ The table below keeps them in the review's order.
        8 minutes.
      - pytest case failing when the times listed in ``doc/bench_times.rst`` sum
        past 25 minutes on 2 cores; CI prints each ``signoff run``'s time.
-     - In part. ``make test`` prints the elapsed time of each ``signoff run``.
-       The bench-time list comes with the first benches.
+     - Yes, and missed. ``make test`` prints the elapsed time of each
+       ``signoff run``. ``doc/bench_times.rst`` lists each deck's time in a
+       run pinned to two cores, and ``tests/test_bench_times.py`` sums them:
+       the run took 1893 s and the listed times come to 2023 s against
+       1500 s, kept as strict xfails. The 40 mismatch transients take 1037 s
+       of it. The transient decks take 30 to 71 s on one core against the
+       30 s asked, the gain deck 137 to 153 s, and pytest about 10 minutes
+       against 8.
    * - DR11
      - Twelve periods could not hold the settling holds and CMFB start-up.
      - minor
@@ -233,7 +251,12 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
      - ``gain``, ``settle`` and ``loop`` at every crossing, each held to its
        binding limit, from ``signoff/integrator_crossings.toml``.
      - ``doc/corner_crossings.rst`` with the commands and figures.
-     - No. Open under ``unbuilt:report:corner_crossings``.
+     - Yes. ``signoff/integrator_crossings.toml`` adds ss -40 C, ff 85 C at
+       1.62 V, ss with low R and C and ff with high R and C, and ``signoff
+       sim`` runs ``gain``, ``settle``, ``loop`` and ``reset`` there. Every
+       binding row holds at every crossing; the least gain is 47.84 dB at ss
+       with low R and C and the worst settling 2.60 % there
+       (``doc/corner_crossings.rst``, section 4).
    * - DR14
      - The mismatch bench took G as the slope over half the output range. A
        sample with local gain 260 at zero and 170 (44.6 dB) at 0.3 V has a
@@ -243,7 +266,16 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        zero; the least is compared with 46 dB.
      - At tt without mismatch, each transient G within 10 % of the local
        slope of ``gain`` at the same output.
-     - No. Open under ``integrator:spec:mc_yield``.
+     - In part. ``benches/mc.sp`` takes G from neighbouring holds at 0.27 V
+       and 0.30 V of each sign and about zero and compares the least with
+       46 dB; with a stand-in whose gain is 250 on one side and 400 on the
+       other it reads 250 in both orders (``tests/test_mc_bench.py``). On
+       the schematic views at tt the transient G lies within 10 % of the
+       ``gain`` deck's local slope about zero and at -0.285 V, but reads 656
+       against 492 at +0.285 V, where the two holds end 7 mV apart in output
+       common mode; that case is a strict xfail. Taken at each hold's own
+       common mode, the gain deck's chord agrees within 10 % for all three
+       pairs.
    * - DR15
      - A supply-tied n+ ring in the input pair's well would short the common
        source to VDD, and a well on VDD costs 48 mV of source-gate voltage at
@@ -273,8 +305,13 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        ``settle`` prints the output common mode just before the first and
        the last integrate edge: they differ by 2.8 to 6.3 mV on the
        extracted block, over the 1 mV the finding asks, so the deck prints
-       the drift and voids nothing. The ``mc`` bench belongs to the next
-       release step (``integrator:spec:mc_yield``).
+       the drift and voids nothing. ``mc`` prints the same for every sample:
+       18.4, 7.9, 11.4, 9.2 and 16.4 mV for the first five seeds at ss, and
+       4.4 to 20.2 mV over all 40, against 1 mV (section 10 of
+       ``doc/integrator.rst``). The sizing report does not yet carry
+       3 sigma of the CMFB offset in the swing; the mismatch run puts that
+       sigma at 3.3 mV, against 51 mV of room beyond the swing in section 7
+       of ``doc/sizing.rst``.
    * - DR17
      - The loop opposes the reset discharge, so Cint's differential voltage
        decays with tau = Cint ((Rs/2)(1 + gm Rin) + Rin), 2.8 ns for 8.3 kohm
@@ -292,8 +329,10 @@ parts of Release 1; DR19 has a Release 1 counterpart in the MIM arrays.
        value, 1.8 ns at tt and 4.1 ns at ss; after N_RST periods the residue
        from a 0.3 V start is 0.32 mV at tt, 0.70 mV at ss and 0.18 mV at ff,
        and the project's row ``reset_diff`` (1 mV) is binding.
-       The run at ss -40 C waits for the crossings report, and the rows wait
-       for the output common mode (DR12).
+       At ss -40 C the residue is 0.74 mV, and the fitted decay 3.81 ns
+       against the hand value of 1.31 ns, outside the 30 % asked
+       (``doc/corner_crossings.rst``, section 8): a listed miss. The
+       common-mode rows wait for the output common mode (DR12).
    * - DR18
      - The VCMI window has a second edge at the pair's drain. At ss -40 C,
        1.62 V with 1.17 V of source-gate voltage the tail edge puts VCMI at

@@ -31,6 +31,45 @@ runs from the OTA's ``vinp`` to its ``voutn``, which is the block's
    d(voutp - voutn) = g1 ((vinp - vinn) - vdac),  vdac = +0.5 V when dp is
    high, -0.5 V when dn is high.
 
+``brasc.sizing`` sets the figures below; ``doc/sizing.rst`` gives each step
+with its numbers, at tt, ss and ff and at the crossings ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Value
+     - Sizing report section
+   * - VCMI, VCMO
+     - 0.195 V, 0.465 V
+     - 7
+   * - tail current
+     - 80 uA, under the 84 uA the settling estimate asks, held by the
+       100 uA supply row
+     - 4, 12
+   * - pair gm at tt, ss, ff
+     - 472, 415, 561 uS at gm/ID 12
+     - 3, 5
+   * - switch path budget
+     - 8.33 kohm, 250 ps with Cs
+     - 2
+   * - Cc, Cm
+     - 5 fF each
+     - 10
+   * - reset length N_RST
+     - 9 periods
+     - 9
+   * - settling estimate, 0.3 V and 0.9 V steps
+     - 2.51 and 2.65 % at tt, 4.21 and 4.39 % at ss, 1.15 and 1.24 % at ff
+     - 8
+   * - telescopic gain at a swing end
+     - 56.3, 54.3, 58.1 dB at tt, ss, ff
+     - 8
+   * - block current by design
+     - 97.5 uA, IBIAS included
+     - 12
+
 The sections below give the cells from the smallest up, then the block, the
 benches and the sign-off.
 
@@ -510,14 +549,14 @@ copy of the extraction (``tests/test_crosscheck_caps.py``), with and without
 2 fF planted, and the planted copy of DR19 fails the bench
 (``tests/test_caps.py``).
 
-8. The gain, loop, settle and supply benches
-============================================
+8. The gain, loop, settle, mismatch and supply benches
+======================================================
 
 ``benches/gain.sp`` runs on the extracted ``ota`` with IBIAS from a bench
 source. A bench common-mode source holds the outputs at VCMO through
 ``vcmfb``, bounded to 0.3 V about ``vbref``. A servo first finds the inputs
 for differential outputs of -0.36 V and +0.36 V, and the input alone is then
-swept between them in 240 steps. ``gain_min_db`` is the least local slope
+swept between them in 120 steps. ``gain_min_db`` is the least local slope
 over outputs from -0.3 V to +0.3 V, with the slopes at the two ends taken on
 their own. The deck voids the run when the output common mode strays more
 than 10 mV from VCMO anywhere in the range.
@@ -546,6 +585,39 @@ middle of the fall that would have closed the 4.8 ns slot against the output
 at the end of the hold, over the step the output makes. The deck also prints
 the summing nodes' common mode at each measured fall, and the output common
 mode just before the first and the last measured phi2 rise.
+
+``benches/mc.sp`` is the mismatch bench: one transient of the extracted
+block per sample, from the same reset start and CMFB balance as the settle
+bench. Ten cycles carry the output to six phase 2 holds of 20 ns each, with
+the clocks stopped, at about +0.27 V, +0.30 V, +0.015 V, -0.015 V, -0.27 V
+and -0.30 V. Two of them are the settle steps: the 0.3 V step ends in the
++0.27 V hold and the largest legal step, here -0.9 V (-0.4 V against the
+DAC at +0.5 V), ends in the -0.27 V hold, so their errors are read as in the
+settle bench against the end of a 20 ns hold. G of each pair of neighbouring
+holds is the change of output over the opposite change of the virtual
+ground, ``sum_p - sum_n``, both read just before phi2 falls, and
+``gain_min_db`` is the least of the three (DR7, DR14). ``meets`` prints 1
+only when ``gain_min_db`` is at least 46 dB and ``error_pct`` at most 4 %,
+so both rows come from the same devices; a step more than a fifth from g1
+times its input, or a pair in which the output does not move against the
+virtual ground, prints 0. The deck also prints each pair's output common
+mode and the DR16 drift between the first and the last phi2 rise.
+
+``tests/test_mc_bench.py`` runs the deck with a behavioural transconductor
+in place of the ``ota``. With a gain of 500 every pair reads 500 within
+0.05 dB; gains of 197 and 202 print ``meets`` 0 and 1, as do error limits
+just under and over the error, and a transfer whose slope is 250 on one
+side and 400 on the other gives 250 as the least in both orders. On the
+whole schematic view at tt the transient G of each pair lies within 10 % of
+the chord of the gain deck between the two holds, each taken at its own
+output and output common mode, and one mismatch seed run twice gives the
+same G. The check as DR14 words it, the gain deck's local slope at the
+pair's mean output and common mode, holds within 10 % about zero and
+at -0.285 V, but not at +0.285 V: there the transient reads 656 against a
+slope of 492. The two holds of that pair end 7 mV apart in output common
+mode, and near the end of the swing the OTA's input for a given output moves
+with the common mode, so the transient reading takes in the common-mode
+drift of section 10. That case is kept as a strict xfail.
 
 ``benches/supply.sp`` averages the current from VDD over ten periods after
 two settling periods, with IBIAS drawn from VDD. On the schematic views at tt
@@ -628,6 +700,10 @@ list:
   there is 20 mV. Cc and Cm together may add no more than a third of Cs to
   each output (plan section 6.1), which caps them at 5 fF each.
 
+The reset bench holds the input at zero. With the largest input held through
+the reset instead, the release run of ``doc/corner_crossings.rst`` (section
+7) leaves 0.94 mV at ss, inside the row by 0.06 mV.
+
 The decay of a 0.3 V start on the schematic views at tt has a time constant
 of 1.19 ns, the hand value of DR17 (``tests/test_crosscheck_reset.py``,
 within 30 %). On the extracted block it is slower, 1.8 ns at tt and 4.1 ns
@@ -645,6 +721,14 @@ before the first and the last measured integrate edge differs by 2.8 to
 ``ocm_drift_mv`` without voiding the run. The summing nodes' common mode at
 each measured fall lies 9 to 18 mV over VCMI, within the 20 mV of DR2.
 
+The mismatch bench holds phi2 for longer and shows more of this. Over its
+191 ns the output common mode rises 4.4 to 20.2 mV across the 40 samples at
+ss (18.4, 7.9, 11.4, 9.2 and 16.4 mV for the first five seeds), and in each
+20 ns hold it falls back by a few millivolts, as each phase 1 kicks it up.
+The samples' own CMFB balance puts the output common mode at the first
+integrate edge 3.3 mV sigma about its mean of 460.6 mV. No sample meets
+the 1 mV of DR16; section 11 names the run.
+
 ``tests/test_cmfb_follows_vcmo.py`` steps VCMO by 100 mV at tt on the
 schematic views (DR3). Ten periods later the output common mode at the end
 of phase 2 lies 7 mV from the new VCMO, which the test holds. At the end of
@@ -653,15 +737,23 @@ phase 1 it lies 41 mV over it, kept as a strict xfail in the same file.
 11. Sign-off
 ============
 
+11.1 Run
+--------
+
 ``signoff run signoff/integrator.toml`` runs drc, lvs, pex, lef and the
 rebuilt views on every cell, the ``caps``, ``gain``, ``loop``, ``settle``,
 ``supply`` and ``reset`` benches on the extracted netlists at tt, ss and ff
-(``supply`` at tt only, as its row asks), and seven faults. The run of the
-sources committed with this sheet ended SIGNOFF OPEN: every check passed,
-and only ``mc_yield``, whose bench is not written yet, stays open on
-``signoff/pending``. ``doc/integrator_figures.rst`` holds its figure table,
-written from that run by ``python3 -m brasc.datasheet integrator``. The
-binding rows came out as below, each at its worst corner.
+(``supply`` at tt only, as its row asks), the ``mc`` bench on 40 mismatch
+samples at ss, and eight faults. The figures of this sheet come from
+the run pinned to two cores of the working tree at ``cd6f9da`` that section 1 of ``doc/bench_times.rst`` describes (1893 s). It ended SIGNOFF PASS: every check passed and no row of the
+integrator is left on ``signoff/pending``. ``doc/integrator_figures.rst``
+holds its figure table, written from that run by
+``python3 -m brasc.datasheet integrator``.
+
+11.2 Binding rows
+-----------------
+
+The binding rows came out as below, each at its worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -695,9 +787,53 @@ binding rows came out as below, each at its worst corner.
      - at most 1 mV
      - 0.70 mV at ss
      - 0.32, 0.70, 0.18
+   * - mc_yield
+     - at least 0.95 of 40 at ss
+     - 1
+     - 1 at ss
 
 The stretch rows print: the block is 60.74 um wide against 20 um, and the
-reset common-mode rows miss as section 9 gives. The faults are these.
+reset common-mode rows miss as section 9 gives.
+
+11.3 Mismatch
+-------------
+
+All 40 samples at ss meet both rows, so ``mc_yield`` is 1 against 0.95.
+The table gives the spread of the two figures that ``meets`` combines, and
+of the common-mode drift of DR16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Least
+     - Median
+     - Greatest
+   * - least transient gain, dB
+     - 47.45
+     - 49.03
+     - 51.72
+   * - settling error, %
+     - 2.32
+     - 2.86
+     - 3.50
+   * - common-mode drift, mV
+     - 4.4
+     - 13.3
+     - 20.2
+
+The least transient gain of every sample lies at a swing end, at -0.285 V
+in 28 samples and at +0.285 V in 12; about zero the samples read 55.8 to
+56.9 dB. The median sits 1.2 dB over the gain bench's 47.84 dB at ss
+without mismatch, for two reasons: the transient reads a chord between
+0.27 V and 0.30 V where the bench reads the slope at 0.30 V, and it takes
+in the common-mode drift between the two holds (section 8).
+
+11.4 Faults
+-----------
+
+The faults are these.
 
 .. list-table::
    :header-rows: 1
@@ -706,6 +842,10 @@ reset common-mode rows miss as section 9 gives. The faults are these.
    * - Fault
      - Change
      - Must fail
+   * - ``input_pair_w_quartered``
+     - each input-pair finger drawn at a quarter of its width, the tail
+       current kept
+     - ``spec:settling_error``
    * - ``cint_units_halved``
      - two of the five Cint units of each half become dummies, g1 0.333
      - ``spec:g1``
@@ -729,10 +869,76 @@ reset common-mode rows miss as section 9 gives. The faults are these.
      - the left side of the block's outer p+ ring is left out
      - the ring check, naming that ring
 
-Every fault was caught in that run. Under ``cascode_l_minimum`` the least
-gain is 45.58, 43.06 and 44.89 dB at tt, ss and ff, against the 45.1, 45.3
-and 44.7 dB that section 11 of ``doc/sizing.rst`` predicts; each lies within
-the 25 % of DR9 in linear terms.
+Every fault was caught in that run. The two faults that change sizes were
+predicted by section 11 of ``doc/sizing.rst``; the table sets the figures
+under each fault beside the prediction.
 
-The run took 8 minutes 55 seconds on this 8-core machine, 21 minutes of
-processor time, 6 minutes 12 seconds of it in the faults.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure under the fault
+     - tt
+     - ss
+     - ff
+   * - pair W quartered, settling %
+     - 7.24
+     - 11.64
+     - 4.59
+   * - predicted by the sizing, %
+     - 12.54
+     - 18.35
+     - 7.21
+   * - cascode L 0.15 um, least gain dB
+     - 45.58
+     - 43.05
+     - 44.89
+   * - predicted end gain by the sizing, dB
+     - 45.1
+     - 45.3
+     - 44.7
+
+The cascode figures lie within the 25 % of DR9 in linear gain. The
+pair-width figures do not: the extracted block settles 36 to 42 % better
+than the prediction, as it settles better than the sizing's estimate
+without the fault (section 8 of ``doc/sizing.rst``, and DR8 of
+``doc/design_review.rst``). The fault is caught at every corner, by 0.59
+points at ff.
+
+12. Plots
+=========
+
+``doc/plots.py`` draws the three figures below from the folder that the run
+of section 11 left, ``build/signoff/integrator``, with
+``python3 doc/plots.py build/signoff/integrator doc/figures``; they are
+generated files. It needs matplotlib, the ``doc`` extra of
+``pyproject.toml``. The gain deck writes ``gain_curve.txt`` and the settle
+deck ``settle_wave.txt`` into their run folders for it.
+
+.. figure:: figures/integrator_gain.png
+
+   Local gain of the extracted ``ota`` against the differential output at
+   tt, ss and ff, from the gain deck's sweep, with the 46 dB row and the
+   judged range of plus or minus 0.3 V.
+
+.. figure:: figures/integrator_step.png
+
+   Differential output of the extracted block around the 0.3 V and 0.9 V
+   steps of the settle deck at tt, ss and ff, with phi2 and the 5 ns slot.
+
+.. figure:: figures/integrator_mc.png
+
+   Least transient gain and worst settling error of the 40 mismatch
+   samples at ss, with the two limits.
+
+13. Crossings and run time
+==========================
+
+``doc/corner_crossings.rst`` runs ``gain``, ``settle``, ``loop`` and
+``reset`` once more at the four crossings the ranges allow, outside CI.
+Every binding row holds there; the least gain is 47.84 dB with ss devices
+and low R and C, and the worst settling 2.60 % at the same crossing.
+
+``doc/bench_times.rst`` gives each deck's time in the run of section 11.
+The run misses the 25 minutes that DR10 asks on two cores; most of it is
+the 40 mismatch transients, at about 50 s each on one core.
