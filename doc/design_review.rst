@@ -188,13 +188,14 @@ The table below keeps them in the review's order.
      - pytest case failing when the times listed in ``doc/bench_times.rst`` sum
        past 25 minutes on 2 cores; CI prints each ``signoff run``'s time.
      - Yes, and missed. ``make test`` prints the elapsed time of each
-       ``signoff run``. ``doc/bench_times.rst`` lists each deck's time in a
-       run pinned to two cores, and ``tests/test_bench_times.py`` sums them:
-       the run took 1893 s and the listed times come to 2023 s against
-       1500 s, kept as strict xfails. The 40 mismatch transients take 1037 s
-       of it. The transient decks take 30 to 71 s on one core against the
-       30 s asked, the gain deck 137 to 153 s, and pytest about 10 minutes
-       against 8.
+       ``signoff run``. ``doc/bench_times.rst`` lists each deck's time in the
+       CI run of a clean clone pinned to two cores, and
+       ``tests/test_bench_times.py`` sums them: the integrator's run took
+       1666 s and the listed times come to 1662 s against 1500 s, kept as
+       strict xfails. The 40 mismatch transients take 1001 s of it. The
+       transient decks take 30 to 62 s on one core against the 30 s asked,
+       the gain deck 85 to 98 s, and pytest 636 s against 8 minutes. The
+       whole CI run took 2369 s of its 60 minutes.
    * - DR11
      - Twelve periods could not hold the settling holds and CMFB start-up.
      - minor

@@ -744,9 +744,11 @@ phase 1 it lies 41 mV over it, kept as a strict xfail in the same file.
 rebuilt views on every cell, the ``caps``, ``gain``, ``loop``, ``settle``,
 ``supply`` and ``reset`` benches on the extracted netlists at tt, ss and ff
 (``supply`` at tt only, as its row asks), the ``mc`` bench on 40 mismatch
-samples at ss, and eight faults. The figures of this sheet come from
-the run pinned to two cores of the working tree at ``cd6f9da`` that section 1 of ``doc/bench_times.rst`` describes (1893 s). It ended SIGNOFF PASS: every check passed and no row of the
-integrator is left on ``signoff/pending``. ``doc/integrator_figures.rst``
+samples at ss, and eight faults. The figures of this sheet come from the
+run that CI made of commit ``2365f77`` on a clean clone, pinned to two
+cores, which section 1 of ``doc/bench_times.rst`` describes; this
+configuration took 1666 s of it. It ended SIGNOFF PASS: every check passed
+and no row of the integrator is left on ``signoff/pending``. ``doc/integrator_figures.rst``
 holds its figure table, written from that run by
 ``python3 -m brasc.datasheet integrator``.
 
@@ -891,7 +893,7 @@ under each fault beside the prediction.
      - 7.21
    * - cascode L 0.15 um, least gain dB
      - 45.58
-     - 43.05
+     - 43.06
      - 44.89
    * - predicted end gain by the sizing, dB
      - 45.1
@@ -940,5 +942,5 @@ Every binding row holds there; the least gain is 47.84 dB with ss devices
 and low R and C, and the worst settling 2.60 % at the same crossing.
 
 ``doc/bench_times.rst`` gives each deck's time in the run of section 11.
-The run misses the 25 minutes that DR10 asks on two cores; most of it is
-the 40 mismatch transients, at about 50 s each on one core.
+The run took 1666 s on two cores and misses the 25 minutes that DR10 asks;
+1001 s of it are the 40 mismatch transients, at about 50 s each on one core.
