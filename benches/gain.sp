@@ -55,9 +55,7 @@ if in_high <= in_low
   echo "Error: the differential output falls as the input rises"
   set void = 1
 end
-* 120 steps of about 6 mV of output.  Against 240 steps the least gain
-* at ss moved by 0.003 dB, and the sweep took half the time.
-let in_step = (in_high - in_low) / 120
+let in_step = (in_high - in_low) / 240
 set in_low = "$&in_low"
 set in_high = "$&in_high"
 set in_step = "$&in_step"
@@ -67,7 +65,6 @@ alter eservo gain = 0
 dc vin $in_low $in_high $in_step
 let out = v(voutp) - v(voutn)
 let slope = deriv(out)
-wrdata gain_curve.txt out slope
 let ocm = (v(voutp) + v(voutn)) / 2
 let icm = (v(vinp) + v(vinn)) / 2
 let ocm_error = abs(ocm - v(vcmoref))

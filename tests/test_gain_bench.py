@@ -66,8 +66,7 @@ def test_centre_gain_is_the_slope_at_output_zero(tmp_path):
     output, failed = run(tmp_path, quadratic(CURVE))
     assert not failed
     assert spice_run.values(output, "gain_centre_db") == pytest.approx([db(A)], abs=0.002)
-    # the input step is about 12 uV; interpolation between its points leaves some 10 nV
-    assert spice_run.values(output, "in_centre")[0] == pytest.approx(0.0, abs=2e-8)
+    assert spice_run.values(output, "in_centre")[0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_least_slope_inside_the_range(tmp_path):
@@ -76,8 +75,7 @@ def test_least_slope_inside_the_range(tmp_path):
     dip = f"{A} * ({x} - 0.5 * 0.2e-3 * atan({x} / 0.2e-3))"
     output, failed = run(tmp_path, dip)
     assert not failed, output[-1500:]
-    # the dip is 0.4 mV wide at half depth, some 30 of the sweep's input steps
-    assert spice_run.values(output, "gain_min_db") == pytest.approx([db(A / 2)], abs=0.03)
+    assert spice_run.values(output, "gain_min_db") == pytest.approx([db(A / 2)], abs=0.01)
 
 
 # ----------------------------------------------------------------------
