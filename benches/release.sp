@@ -1,7 +1,8 @@
 * release.sp   First integrator settling from the release of reset
 
 * VCMI and VCMO as the sizing gives them, and N_RST, whole periods of rst.
-* tests/test_crossings.py holds these digits to brasc.sizing.result().
+* tests/test_ota_decks.py holds the common modes and tests/test_crossings.py
+* N_RST to brasc.sizing.result().
 .param vcmi  = 0.195
 .param vcmo  = 0.465
 .param n_rst = 9

@@ -556,7 +556,7 @@ copy of the extraction (``tests/test_crosscheck_caps.py``), with and without
 source. A bench common-mode source holds the outputs at VCMO through
 ``vcmfb``, bounded to 0.3 V about ``vbref``. A servo first finds the inputs
 for differential outputs of -0.36 V and +0.36 V, and the input alone is then
-swept between them in 120 steps. ``gain_min_db`` is the least local slope
+swept between them in 240 steps. ``gain_min_db`` is the least local slope
 over outputs from -0.3 V to +0.3 V, with the slopes at the two ends taken on
 their own. The deck voids the run when the output common mode strays more
 than 10 mV from VCMO anywhere in the range.

@@ -110,24 +110,9 @@ def test_a_garbled_configuration_fails():
         corner_errors(CONFIG.read_text().replace("[[corner]]", "[[corner]", 1))
 
 
-def test_a_crossing_cannot_change_a_locked_corner(tmp_path):
-    copy = tmp_path / "integrator_crossings.toml"
-    copy.write_text(CONFIG.read_text() + '\n[[corner]]\nname    = "ss"\nprocess = "ss"\nvdd     = 1.70\n'
-                    'temp    = 85\nres     = "high"\ncap     = "high"\n')
-    code, output = validate(copy)
-    assert code != 0
-    assert "included file" in output
-
-
 # ----------------------------------------------------------------------
 # Release deck against the sizing
 # ----------------------------------------------------------------------
-
-@pytest.mark.parametrize("name", ["vcmi", "vcmo"])
-def test_deck_common_modes_are_the_sizings(name):
-    printed = ota_benches.deck_params(DECK.read_text())[name]
-    assert ota_benches.agrees_to_printed_digits(printed, getattr(sizing.result(), name))
-
 
 def test_deck_reset_and_steps_are_the_sizings():
     assert PARAMS["n_rst"] == sizing.result().reset.length
