@@ -65,6 +65,7 @@ alter eservo gain = 0
 dc vin $in_low $in_high $in_step
 let out = v(voutp) - v(voutn)
 let slope = deriv(out)
+wrdata gain_curve.txt out slope
 let ocm = (v(voutp) + v(voutn)) / 2
 let icm = (v(vinp) + v(vinn)) / 2
 let ocm_error = abs(ocm - v(vcmoref))

@@ -189,13 +189,14 @@ The table below keeps them in the review's order.
        past 25 minutes on 2 cores; CI prints each ``signoff run``'s time.
      - Yes, and missed. ``make test`` prints the elapsed time of each
        ``signoff run``. ``doc/bench_times.rst`` lists each deck's time in the
-       CI run of a clean clone pinned to two cores, and
-       ``tests/test_bench_times.py`` sums them: the integrator's run took
-       1666 s and the listed times come to 1662 s against 1500 s, kept as
-       strict xfails. The 40 mismatch transients take 1001 s of it. The
-       transient decks take 30 to 62 s on one core against the 30 s asked,
-       the gain deck 85 to 98 s, and pytest 636 s against 8 minutes. The
-       whole CI run took 2369 s of its 60 minutes.
+       integrator's run on a clean clone pinned to two cores, and
+       ``tests/test_bench_times.py`` sums them: the run took 1894 s and the
+       listed times come to 2036 s against 1500 s, kept as strict xfails.
+       The 40 mismatch transients take 1047 s of it. The transient decks
+       take 31 to 64 s on one core against the 30 s asked, the gain deck 142
+       to 156 s, and pytest 636 s against 8 minutes. The pinned CI run of
+       ``2365f77``, its gain deck then at 120 steps, took 2369 s of its
+       60 minutes.
    * - DR11
      - Twelve periods could not hold the settling holds and CMFB start-up.
      - minor

@@ -745,11 +745,10 @@ rebuilt views on every cell, the ``caps``, ``gain``, ``loop``, ``settle``,
 ``supply`` and ``reset`` benches on the extracted netlists at tt, ss and ff
 (``supply`` at tt only, as its row asks), the ``mc`` bench on 40 mismatch
 samples at ss, and eight faults. The figures of this sheet come from the
-run that CI made of commit ``2365f77`` on a clean clone, pinned to two
-cores, which section 1 of ``doc/bench_times.rst`` describes; this
-configuration took 1666 s of it. It ended SIGNOFF PASS: every check passed
-and no row of the integrator is left on ``signoff/pending``. ``doc/integrator_figures.rst``
-holds its figure table, written from that run by
+run of a clean clone of commit ``ff8b761`` pinned to two cores, which
+section 1 of ``doc/bench_times.rst`` describes; it took 1894 s. It ended
+SIGNOFF PASS: every check passed and no row of the integrator is left on
+``signoff/pending``. ``doc/integrator_figures.rst`` holds its figure table, written from that run by
 ``python3 -m brasc.datasheet integrator``.
 
 11.2 Binding rows
@@ -893,7 +892,7 @@ under each fault beside the prediction.
      - 7.21
    * - cascode L 0.15 um, least gain dB
      - 45.58
-     - 43.06
+     - 43.05
      - 44.89
    * - predicted end gain by the sizing, dB
      - 45.1
@@ -915,7 +914,10 @@ of section 11 left, ``build/signoff/integrator``, with
 ``python3 doc/plots.py build/signoff/integrator doc/figures``; they are
 generated files. It needs matplotlib, the ``doc`` extra of
 ``pyproject.toml``. The gain deck writes ``gain_curve.txt`` and the settle
-deck ``settle_wave.txt`` into their run folders for it.
+deck ``settle_wave.txt`` into their run folders for it. At ``ff8b761`` the
+gain deck had lost that line, so the gain plot comes from ``signoff sim
+signoff/integrator.toml gain`` on the same clone with the line put back;
+its figures equal the run's to the printed digits.
 
 .. figure:: figures/integrator_gain.png
 
@@ -942,5 +944,6 @@ Every binding row holds there; the least gain is 47.84 dB with ss devices
 and low R and C, and the worst settling 2.60 % at the same crossing.
 
 ``doc/bench_times.rst`` gives each deck's time in the run of section 11.
-The run took 1666 s on two cores and misses the 25 minutes that DR10 asks;
-1001 s of it are the 40 mismatch transients, at about 50 s each on one core.
+The run took 1894 s on two cores and misses the 25 minutes that DR10 asks;
+1047 s of it are the 40 mismatch transients, at about 52 s each on one
+core.
