@@ -32,6 +32,12 @@ the first integrator, and rewrites `doc/sizing.rst`. The switch cells take
 their widths from it. A missing or unreadable table stops it with a message
 naming the file, and it then writes nothing.
 
+`python3 -m brasc.model.isd --report build/signoff/integrator/report.json`
+runs the model of the incremental modulator on the least gain and g1 of the
+last integrator sign-off, and `python3 -m brasc.model.isd --table` prints
+its DNL and swing against the OTA gain. The sign-off's own `isd` bench runs
+the same model on gain and g1 that it measures at each corner.
+
 `python3 doc/plots.py build/signoff/integrator doc/figures` draws the
 integrator datasheet's plots from the last integrator sign-off run; it needs
 the `doc` extra. The corner crossings run outside `make test`:
@@ -73,6 +79,7 @@ matplotlib for `doc/plots.py`, which CI does not run.
 | `brasc/primitives/` | Finger rows, guard rings and one module per primitive family |
 | `brasc/cells/` | Integrator cells: the `switch_n` switches, `capbank`, `ota`, `cmfb_sc` and the whole `integrator1` |
 | `brasc/sizing.py`, `brasc/tables.py` | Settling-driven sizing and the table reader it uses |
+| `brasc/model/` | Behavioural model of the incremental modulator |
 | `benches/` | ngspice decks, bench scripts and the gm/ID and switch tables |
 | `brasc/build.py` | Builds every listed cell |
 | `signoff/` | Sign-off configurations, the locked limits files and `pending` |
