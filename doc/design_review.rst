@@ -133,7 +133,12 @@ The table below keeps them in the review's order.
        the ringing margin of ``benches/ringing.sp`` within 5 degrees of
        pm_deg at tt and ss, both on the schematic views. The ringing deck
        biases through 1 H inductors, because 1 GH ones stalled its
-       transient.
+       transient. The ``psrr`` deck and the ``noise`` bench's deck bias the
+       same nodes the same way in the integrate arrangement, and void the
+       run past 10 mV on the output common mode or 20 mV on a summing node;
+       ``tests/test_psrr_bench.py`` and ``tests/test_noise_bench.py`` hold
+       their printed operating points to 20 mV on the schematic views at
+       tt.
    * - DR7
      - The mismatch bench took gain and settling from different devices.
      - serious

@@ -8,7 +8,7 @@ from brasc import sizing
 from tests import ota_benches
 
 DECKS = ("gain.sp", "loop.sp", "ringing.sp", "reset.sp", "supply.sp", "settle.sp", "mc.sp", "release.sp",
-         "psrr.sp", "isd_gain.sp")
+         "psrr.sp", "isd_gain.sp", "noise.sp")
 
 
 @pytest.mark.parametrize("name", ["vcmi", "vcmo"])
