@@ -195,13 +195,14 @@ The table below keeps them in the review's order.
      - Yes, and missed. ``make test`` prints the elapsed time of each
        ``signoff run``. ``doc/bench_times.rst`` lists each deck's time in the
        integrator's run on a clean clone pinned to two cores, and
-       ``tests/test_bench_times.py`` sums them: the run took 1894 s and the
-       listed times come to 2036 s against 1500 s, kept as strict xfails.
-       The 40 mismatch transients take 1047 s of it. The transient decks
-       take 31 to 64 s on one core against the 30 s asked, the gain deck 142
-       to 156 s, and pytest 636 s against 8 minutes. The pinned CI run of
-       ``2365f77``, its gain deck then at 120 steps, took 2369 s of its
-       60 minutes.
+       ``tests/test_bench_times.py`` sums them: the run of ``ab2917f`` took
+       2147 s and the listed times come to 2278 s against 1500 s, kept as
+       strict xfails. The 40 mismatch transients take 1124 s of it. The
+       transient decks take 35 to 71 s on one core against the 30 s asked,
+       the gain deck 148 to 159 s, and the ``isd`` bench's gain sweep 111 s
+       at ff. pytest took 762 s in an unpinned CI run of the same commit
+       against 8 minutes, and 636 s in the last CI run pinned to two cores,
+       of ``2365f77``, which took 2369 s of its 60 minutes.
    * - DR11
      - Twelve periods could not hold the settling holds and CMFB start-up.
      - minor

@@ -71,7 +71,7 @@ with its numbers, at tt, ss and ff and at the crossings ss_cold and ff_hot.
      - 12
 
 The sections below give the cells from the smallest up, then the block, the
-benches and the sign-off.
+benches, the sign-off and the block's figures in the converter's terms.
 
 2. Switches
 ===========
@@ -742,14 +742,15 @@ phase 1 it lies 41 mV over it, kept as a strict xfail in the same file.
 
 ``signoff run signoff/integrator.toml`` runs drc, lvs, pex, lef and the
 rebuilt views on every cell, the ``caps``, ``gain``, ``loop``, ``settle``,
-``supply`` and ``reset`` benches on the extracted netlists at tt, ss and ff
-(``supply`` at tt only, as its row asks), the ``mc`` bench on 40 mismatch
-samples at ss, and eight faults. The figures of this sheet come from the
-run of a clean clone of commit ``ff8b761`` pinned to two cores, which
-section 1 of ``doc/bench_times.rst`` describes; it took 1894 s. It ended
-SIGNOFF PASS: every check passed and no row of the integrator is left on
-``signoff/pending``. ``doc/integrator_figures.rst`` holds its figure table, written from that run by
-``python3 -m brasc.datasheet integrator``.
+``supply``, ``reset``, ``noise``, ``psrr`` and ``isd`` benches on the
+extracted netlists at tt, ss and ff (``supply`` at tt only, as its row
+asks), the ``mc`` bench on 40 mismatch samples at ss, and eight faults. The
+figures of this sheet come from the run of a clean clone of commit
+``ab2917f`` pinned to two cores, which section 1 of
+``doc/bench_times.rst`` describes; it took 2147 s. It ended SIGNOFF
+PASS: every check passed and no row of the integrator is left on
+``signoff/pending``. ``doc/integrator_figures.rst`` holds its figure table,
+written from that run by ``python3 -m brasc.datasheet integrator``.
 
 11.2 Binding rows
 -----------------
@@ -793,8 +794,9 @@ The binding rows came out as below, each at its worst corner.
      - 1
      - 1 at ss
 
-The stretch rows print: the block is 60.74 um wide against 20 um, and the
-reset common-mode rows miss as section 9 gives.
+The stretch rows print. The block is 60.74 um wide against 20 um, the
+reset common-mode rows miss as section 9 gives, both DNL rows are met and
+the noise and supply rejection rows miss, as section 12 gives.
 
 11.3 Mismatch
 -------------
@@ -906,7 +908,274 @@ without the fault (section 8 of ``doc/sizing.rst``, and DR8 of
 ``doc/design_review.rst``). The fault is caught at every corner, by 0.59
 points at ff.
 
-12. Plots
+12. Converter figures
+=====================
+
+12.1 Modulator model
+--------------------
+
+``brasc/model/isd.py`` models the DiFF second-order incremental modulator
+of section 4.5.2 of the reference in differential volts, with M = 100
+cycles, g2 = 0.25, DAC levels of plus and minus 0.5 V and the input range
+of plus and minus 0.4 V. The second integrator takes the first one's
+output inverted, and the comparator weighs the first output against the
+second. A counter and an accumulator decimate the bits, so the bit of
+cycle n weighs M - n. Finite OTA gain G makes each integrator leak: its
+pole is 1 / (1 + g / (1 + G)) (equation 4.18 of the reference) and its
+coefficient g / (1 + (1 + g) / G) (equation 5.14). Both integrators take
+the first one's G, since the second is not drawn yet. The comparator has
+50 mV of offset and 1 mV of hysteresis, the limits of the reference's
+Table 4.6 halved because the full scale here is 1 V against 2 V there at
+the same g1.
+
+The model prints the largest DNL over 24 codes either side of 1/3 and 2/3
+of the full scale, where DiFF's dead zones sit, by code density on 64
+inputs a code. It also prints the first integrator's peak swing over the
+whole input range, which must stay within plus or minus 0.3 V.
+
+The ``isd`` bench runs the model at each corner on inputs it measures on
+the run's own extractions (``benches/isd.py``). The gain is the least
+local slope over outputs from -0.3 V to +0.3 V, from a 64-step input
+sweep of the extracted ``ota`` by ``benches/isd_gain.sp``, which holds the
+gain deck's circuit. g1 is the differential coefficient of the ``caps``
+bench's charge balance on the extracted ``integrator1``. signoff empties
+the integrator's report folder when a run starts, so no bench of a run can
+read that run's report. ``python3 -m brasc.model.isd --report
+build/signoff/integrator/report.json`` runs the same model afterwards on
+the report's least gain and g1.
+
+The run of section 11 gave the figures below. The isd bench's least gain
+agrees with the gain bench's within 0.005 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - least gain, isd bench, dB
+     - 53.41
+     - 47.84
+     - 55.75
+   * - least gain, gain bench, dB
+     - 53.42
+     - 47.84
+     - 55.75
+   * - g1, differential
+     - 0.19933
+     - 0.19943
+     - 0.19921
+   * - dnl_third_lsb, at most 1 LSB
+     - 0.26
+     - 0.38
+     - 0.18
+   * - dnl_two_thirds_lsb, at most 1 LSB
+     - 0.34
+     - 0.37
+     - 0.32
+   * - peak swing, V
+     - 0.179
+     - 0.179
+     - 0.179
+
+Both DNL rows are met at every corner. The peak swing is the first step
+from reset at the end of the input range, g1 (0.4 + 0.5) V, well inside
+the 0.3 V that the OTA's gain row covers.
+
+12.2 Model checks
+-----------------
+
+``tests/test_isd_model.py`` holds the model to three results of the
+reference. The ideal ISD2 spans M (M - 1) / 2 codes between the two DAC
+levels, 4950 for M = 100 (equation 4.10), for M of 10, 37, 100 and 400;
+the ideal ISD1 spans M - 1. The ideal ISD1 estimates its input within half
+a step of 1 / (M - 1) (equation 3.19). The leaky ISD1's plateau about
+mid-scale has the width of equation 3.28 within two sweep steps, about
+0.1 %, for three pairs of gain and coefficient. ``tests/test_isd_bench.py``
+holds the isd deck's least gain within 0.1 dB of the gain bench on the
+schematic ``ota`` at tt: 53.621 dB against 53.624 dB.
+
+The reference's Figure 4.13 is not in the text copy held by the project,
+so the model is compared with what its text says: DiFF's DNL at low gain
+is set by dead zones at 1/3 and 2/3 of the full scale (section 4.5.3), the
+DNL stays below 1 LSB with G above 200, 46 dB (section 4.6.1), and Table
+4.5 gives 0.68 for DiFF. ``python3 -m brasc.model.isd --table`` prints the
+model's figures against G with the comparator above, as below; the last
+DNL column covers the whole input range, 16 inputs a code.
+
+.. csv-table::
+   :header: "G, dB", "DNL near 1/3, LSB", "DNL near 2/3, LSB", "DNL over the range, LSB", "swing, V"
+   :widths: 16 21 21 24 18
+
+   20, 1.739, 3.559, 3.498, 0.161
+   26, 1.213, 1.568, 1.542, 0.170
+   30, 1.083, 1.034, 1.099, 0.173
+   34, 0.770, 0.733, 0.782, 0.176
+   40, 0.512, 0.495, 0.464, 0.178
+   46, 0.400, 0.384, 0.465, 0.179
+   52, 0.161, 0.352, 0.401, 0.179
+   60, 0.336, 0.320, 0.338, 0.180
+   80, 0.336, 0.304, 0.338, 0.180
+
+The model places the dead zones where the reference does and sees them
+grow as G falls, but it crosses 1 LSB between 30 and 34 dB rather than
+near 46 dB, and reads 0.30 to 0.34 LSB with a high gain against the
+reference's 0.68. The reference's section 4.6.2 has the comparator decide
+wrongly within its resolution, where this model holds the last decision;
+a scratch copy of the model with that comparator read 0.35 and 0.37 LSB at
+46 dB and 1 mV, so the comparator model is not the cause. The text does
+not say how the reference extracted its DNL or over which range, so the
+difference is listed and not explained. The reference's circuit
+simulation found 0.6 LSB at the dead zone near 1/3 (its section 8.1.2).
+
+12.3 Sampled noise
+------------------
+
+The ``noise`` bench (``benches/noise.py``, with the deck template
+``benches/noise.sp``) gives the sampled thermal noise of one conversion
+referred to the differential input. Per cycle, two charges on the Cs top
+plate net ``csout`` set the noise that reaches the integrator's state.
+When phi1 opens the sample switch, ``csout`` freezes a charge whose noise
+all reaches Cint in the next phase 2. In phase 2 ``csout`` and the summing
+node share a charge that nothing else reaches, and the charge that
+``csout`` keeps when phi2 opens the transfer switch leaves the integrator.
+Noise that moves between Cint and the summing node's own capacitance stays
+on the summing node and is no error of the cycle. The two charges come
+from different phases, so their variances add, and over Cs squared they
+give the per-cycle input variance of the reference's equation 5.32. Its
+equation 3.15 then gives one conversion, with the worsening factor
+W = 1.3267 of the model's decimator for M = 100, which tends to the
+reference's 4/3.
+
+The bench builds the charge on each ``csout`` from the run's extracted
+netlist: the sum, over every capacitor with one terminal on a piece of the
+net, of C times the voltage across it. It holds the block with its clocks
+at the phase 1 levels, then at the phase 2 levels, and integrates a
+``.noise`` run of that charge from 1 MHz, the conversion rate below which
+the reset removes slow noise, to 10 THz. A voltage read at a labelled net
+would carry the wiring's own thermal noise, which grows with the top of
+the band, while the charge does not: ten times the top moves each variance
+by less than 0.2 % (scratch runs at tt, recorded in the template). The
+input sources are ideal, so the column driver's share, the reference's
+F_buff, is not counted. Flicker noise above 1 MHz is counted, so the figure
+errs high, and the switches' own junction charge at ``csout``, about 3 to
+4 % of the capacitance the probe counts, is left out.
+
+The run of section 11 gave the figures below. The noise factors are those
+of one half, in the reference's sense: the charge variance of each phase
+over 2 kT Cs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - input_uv, at most 100 uV
+     - 109.3
+     - 108.5
+     - 105.3
+   * - per-cycle input noise, uV
+     - 949
+     - 942
+     - 914
+   * - F of phase 1 (sampling)
+     - 1.47
+     - 1.40
+     - 1.54
+   * - F of phase 2 (transfer)
+     - 1.85
+     - 1.80
+     - 1.83
+   * - Cs, fF
+     - 30.57
+     - 35.70
+     - 25.97
+   * - all capacitance on ``csout``, fF, mean of the halves
+     - 50.52
+     - 55.64
+     - 45.91
+
+The stretch row misses at every corner, by 5 to 9 %. On the schematic
+views at tt the bench gives 89.7 uV, with F of 0.84 and 1.36: the
+extracted ``csout`` nets carry 17 to 23 fF besides Cs, from the Cs top
+plate tracks and the switch drains, and the charge they freeze raises the
+phase 1 factor from 0.84 to 1.47 at tt. ``csout_n`` carries 6 fF more than
+``csout_p``, the same imbalance that section 12.4 finds at the summing
+nodes.
+
+``tests/test_noise_bench.py`` holds two checks on the schematic at tt. The
+hand value of equation 3.15, with F of 1 for the sampling switches and the
+reference's equations 5.30 and 5.31 for phase 2 at the sizing's tt loop,
+is 65.2 uV; the bench's 89.7 uV lies 1.38 times above it, inside the
+factor of the square root of 2 fixed before the comparison. The hand
+formula leaves out the summing node's own 134 fF, between which and Cs the
+switch noise above the loop bandwidth divides, so that ``csout`` keeps a
+larger share. The second check, equipartition, holds phase 1 against 2 kT
+times the capacitance the probe counts, and misses: the ratio is 0.84 and
+not 1. The test is a listed strict xfail. In scratch runs one
+``nfet_01v8`` switch on an ideal 30 fF capacitor gave 0.85 kT/C against
+0.997 for a resistor, because the kit's channel noise falls to about 0.72
+of 4 kT gds above 3 GHz; a resistor case holds in the same file, and the
+switch case is a second strict xfail.
+
+12.4 Supply rejection
+---------------------
+
+The ``psrr`` bench (``benches/psrr.sp``) holds ``integrator1`` in the
+integrate arrangement with its clocks at their phase 2 levels: phi2,
+phi2d and dp on VDD itself, so the switch gates carry the ripple too, and
+phi1, phi1d, rst and dn on ground. ``vcmfb`` and both summing nodes take
+their DC bias through 1 GH inductors, as in the loop bench, and the deck
+voids the run when the output common mode is more than 10 mV from VCMO or
+a summing node more than 20 mV from VCMI. Only VDD carries a 1 V AC
+source; IBIAS hangs from VDD as an ideal current and passes no ripple.
+``psrr_db`` is the ripple over the differential output it causes at
+1 MHz, so larger is better.
+
+The run of section 11 gave the figures below, in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - psrr_db, at least 60 dB
+     - 50.4
+     - 51.0
+     - 49.2
+   * - at 100 kHz
+     - 67.8
+     - 61.0
+     - 58.5
+   * - at 10 MHz
+     - 36.5
+     - 37.8
+     - 35.4
+   * - common-mode output, at 1 MHz
+     - 21.9
+     - 22.4
+     - 20.9
+
+The stretch row misses at every corner. On the schematic views the same
+deck gives 99.7 dB at tt (``signoff sim`` with ``--schematic``), so the extracted layout's asymmetry sets the
+figure. In phase 2 the CMFB rejects little of the ripple, as the
+common-mode row shows, and the summing nodes follow it. The ``caps``
+bench of the same run prints 49.2 fF from ``sum_p`` to static nets
+against 54.1 fF from ``sum_n`` at tt, so that common-mode ripple charges
+the halves unequally and Cint takes the difference. In a scratch copy of
+the deck at tt, 5.8 fF added from ``sum_p`` to ground raised the figure
+from 50.4 dB to 58.4 dB. Balancing the summing-node routes of
+``integrator1`` is the remedy, and it is not made here.
+
+13. Plots
 =========
 
 ``doc/plots.py`` draws the three figures below from the folder that the run
@@ -914,10 +1183,7 @@ of section 11 left, ``build/signoff/integrator``, with
 ``python3 doc/plots.py build/signoff/integrator doc/figures``; they are
 generated files. It needs matplotlib, the ``doc`` extra of
 ``pyproject.toml``. The gain deck writes ``gain_curve.txt`` and the settle
-deck ``settle_wave.txt`` into their run folders for it. At ``ff8b761`` the
-gain deck had lost that line, so the gain plot comes from ``signoff sim
-signoff/integrator.toml gain`` on the same clone with the line put back;
-its figures equal the run's to the printed digits.
+deck ``settle_wave.txt`` into their run folders for it.
 
 .. figure:: figures/integrator_gain.png
 
@@ -935,7 +1201,7 @@ its figures equal the run's to the printed digits.
    Least transient gain and worst settling error of the 40 mismatch
    samples at ss, with the two limits.
 
-13. Crossings and run time
+14. Crossings and run time
 ==========================
 
 ``doc/corner_crossings.rst`` runs ``gain``, ``settle``, ``loop`` and
@@ -944,6 +1210,6 @@ Every binding row holds there; the least gain is 47.84 dB with ss devices
 and low R and C, and the worst settling 2.60 % at the same crossing.
 
 ``doc/bench_times.rst`` gives each deck's time in the run of section 11.
-The run took 1894 s on two cores and misses the 25 minutes that DR10 asks;
-1047 s of it are the 40 mismatch transients, at about 52 s each on one
+The run took 2147 s on two cores and misses the 25 minutes that DR10 asks;
+1124 s of it are the 40 mismatch transients, at about 56 s each on one
 core.

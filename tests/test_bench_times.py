@@ -101,7 +101,7 @@ def on_two_cores(decks, steps):
 
 # The 40 mismatch samples alone take about 17 of the 25 minutes
 # (doc/bench_times.rst, section 4).
-BUDGET_MISS = pytest.mark.xfail(strict=True, reason="pinned run of ff8b761: 1894 s measured, 2036 s listed, against 1500 s")
+BUDGET_MISS = pytest.mark.xfail(strict=True, reason="pinned run of ab2917f: 2147 s measured, 2278 s listed, against 1500 s")
 
 
 @BUDGET_MISS
