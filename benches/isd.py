@@ -18,8 +18,6 @@ deck reads the local slope at the ends.
 import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy
@@ -29,7 +27,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import caps  # noqa: E402
+from benches import caps, ngspice  # noqa: E402
 from benches.caparrays import BenchError  # noqa: E402
 from brasc.model import isd  # noqa: E402
 
@@ -37,10 +35,6 @@ GAIN_DECK = ROOT / "benches" / "isd_gain.sp"
 SWEEP     = "isd_gain.txt"
 SPAN      = 0.3               # V differential either way, the dc_gain row's outputs
 OCM_LIMIT = 0.01              # V, largest output common-mode error, as the gain deck
-
-SPICE_FAILURE = re.compile(r"(?im)^\s*error\b|simulation interrupted|no simulations run|"
-                           r"timestep too small|singular matrix|iteration limit reached")
-
 
 # ----------------------------------------------------------------------
 # Gain sweep
@@ -111,21 +105,9 @@ def run_gain_deck(netlist, header, folder):
     if not GAIN_DECK.is_file():
         raise BenchError(f"deck {GAIN_DECK} is missing")
     body = GAIN_DECK.read_text().split("\n", 1)[1]
-    deck = folder / "isd_gain.sp"
-    deck.write_text(f"* isd gain run\n.include {pathlib.Path(header).resolve()}\n"
-                    f".include {pathlib.Path(netlist).resolve()}\n{body}")
     (folder / SWEEP).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "isd_gain.log").write_text(log)
-    if done.returncode != 0 or SPICE_FAILURE.search(log):
-        found = SPICE_FAILURE.search(log)
-        raise BenchError(f"ngspice failed on the gain deck ({found[0].strip() if found else f'exit {done.returncode}'}); "
-                         f"see {folder / 'isd_gain.log'}")
+    ngspice.run(f"* isd gain run\n.include {pathlib.Path(header).resolve()}\n"
+                f".include {pathlib.Path(netlist).resolve()}\n{body}", folder, "isd_gain", "the gain deck")
     return read_sweep(folder / SWEEP)
 
 

@@ -47,7 +47,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 # Run by path, this file would find no benches package and would import
@@ -55,7 +54,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import caparrays, caps  # noqa: E402
+from benches import caparrays, caps, ngspice  # noqa: E402
 from benches.caparrays import BenchError  # noqa: E402
 from brasc.model.isd import CYCLES, worsening_factor  # noqa: E402
 from brasc.netlist import spice  # noqa: E402
@@ -77,9 +76,6 @@ PHASES     = ("sampling", "transfer")
 VARIANCES  = {phase: f"{phase}_charge_var_fc2" for phase in PHASES}
 OPERATING  = ("ocm_v", "sum_p_v", "sum_n_v", "vcmfb_v", "vod_mv")
 
-SPICE_FAILURE = re.compile(r"(?im)^\s*error\b|^\s*fatal\b|simulation interrupted|no simulations run|"
-                           r"timestep too small|singular matrix|iteration limit reached|"
-                           r"gmin stepping failed|source stepping failed|no such vector")
 
 
 # ----------------------------------------------------------------------
@@ -347,21 +343,7 @@ def figures(variances, sizes, kelvin, cycles, worsening):
 
 def simulate(text, folder):
     """Run the deck in the run's folder; return its log."""
-    folder = pathlib.Path(folder)
-    path = folder / "noise.sp"
-    path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "noise.log").write_text(log)
-    found = SPICE_FAILURE.search(log)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit {done.returncode}"
-        raise BenchError(f"ngspice failed on the noise deck ({reason}); see {folder / 'noise.log'}")
-    return log
+    return ngspice.run(text, folder, "noise", "the noise deck")
 
 
 def run(netlist, header, folder, temp, out=print, template=TEMPLATE, simulator=simulate):

@@ -64,15 +64,7 @@ def replaced(text, old, new):
 
 def run(folder, text=None, name="psrr"):
     """Output and whether the run failed; a failed run's output comes from its log."""
-    lines = (text or DECK.read_text()).splitlines()
-    deck = lines[0] + "\n" + spice_run.header("tt", CELLS) + "\n".join(lines[1:]) + "\n"
-    try:
-        return spice_run.run(deck, folder, name), False
-    except spice_run.SpiceError:
-        log = folder / f"{name}.log"
-        if not log.is_file():
-            raise
-        return log.read_text(), True
+    return ota_benches.run_standin(text or DECK.read_text(), "", folder, name, cells=CELLS)
 
 
 @pytest.fixture(scope="module")
