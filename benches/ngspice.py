@@ -5,8 +5,13 @@
 import pathlib
 import re
 import subprocess
+import sys
 
-from benches.caparrays import BenchError
+# Run by path, this file would find no benches package and would import
+# whatever brasc is installed; the tree it sits in goes first instead.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from benches.caparrays import BenchError  # noqa: E402
 
 FAILURE = re.compile(r"(?im)^\s*error\b|^\s*fatal\b|simulation interrupted|no simulations run|"
                      r"timestep too small|singular matrix|iteration limit reached|"
