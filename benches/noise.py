@@ -77,7 +77,6 @@ VARIANCES  = {phase: f"{phase}_charge_var_fc2" for phase in PHASES}
 OPERATING  = ("ocm_v", "sum_p_v", "sum_n_v", "vcmfb_v", "vod_mv")
 
 
-
 # ----------------------------------------------------------------------
 # Capacitors of the block
 # ----------------------------------------------------------------------
@@ -311,14 +310,6 @@ def temperature(text):
     return kelvin
 
 
-def conversion():
-    """M and W of the decimator, from the modulator model."""
-    cycles, worsening = int(CYCLES), float(worsening_factor(CYCLES))
-    if cycles < 1 or not worsening > 0:
-        raise BenchError(f"M = {cycles} and W = {worsening} cannot refer a conversion's noise")
-    return cycles, worsening
-
-
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -349,7 +340,7 @@ def simulate(text, folder):
 def run(netlist, header, folder, temp, out=print, template=TEMPLATE, simulator=simulate):
     """Judges the run and prints the figures; returns them."""
     kelvin = temperature(temp)
-    cycles, worsening = conversion()
+    cycles, worsening = CYCLES, worsening_factor(CYCLES)
     template = pathlib.Path(template)
     if not template.is_file():
         raise BenchError(f"the deck template {template} is missing")

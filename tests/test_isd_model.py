@@ -59,6 +59,20 @@ def test_isd1_dead_zone_matches_equation_3_28(gain, coefficient, cycles):
     assert abs(found - expected) <= 2 * (2 * reach / (steps - 1))
 
 
+def test_plateau_that_reaches_the_sweep_end_fails():
+    modulator = isd.Modulator(order=1)
+    with pytest.raises(isd.ModelError, match="sweep's end"):
+        isd.plateau(modulator, reach=0.1 * modulator.lsb(), steps=101)
+
+
+def test_table_prints_a_line_per_gain():
+    lines = []
+    isd.table(gains_db=(46, 80), out=lines.append)
+    assert lines[0].startswith("gain_db, dnl_third_lsb")
+    assert [line.split(",")[0] for line in lines[1:]] == ["46", "80"]
+    assert all(len(line.split(",")) == 5 for line in lines)
+
+
 def test_dead_zone_formula_by_hand():
     # g 0.2, G 200: pole 1 / (1 + 0.2 / 201), leak 0.2 / 201.2
     leak = 0.2 / 201.2
