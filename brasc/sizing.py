@@ -59,6 +59,11 @@ RESET_START      = 0.3        # differential volts on Cint when rst rises
 RESET_RESIDUE    = 1e-3
 CMFB_SHARE_LIMIT = CS / 3     # CMFB capacitance on each output
 
+# Measured, not sized: the reset bench's power-up start on the extracted
+# block, with rst held longer (integrator datasheet, section 9).
+POWERUP_NEEDED = {"tt": 41, "ss": 44, "ff": 45, "ss -40 C": 51}   # periods
+POWERUP_RESET  = 64                                              # periods
+
 # Loads that no cell of this issue draws yet, kept apart so the report can
 # name them.  The comparator is outside the block; the wiring between the
 # cells of integrator1 is an allowance until that layout exists.
@@ -1242,6 +1247,10 @@ def report(found):
 
     parts.append(_title(9, "Reset"))
     reset = found.reset
+    worst = max(POWERUP_NEEDED, key=POWERUP_NEEDED.get)
+    needs = [f"{periods} at {name}" for name, periods in POWERUP_NEEDED.items()]
+    needs[0] = needs[0].replace(" at ", " periods at ", 1)
+    powerup = ", ".join(needs[:-1]) + " and " + needs[-1]
     parts.append(f"The loop opposes the discharge of Cint, which decays with tau = Cint ((Rs/2)(1 + gm Rin) "
                  f"+ Rin) at ss -40 C (DR17), Rs being the output short and Rin the input reset switch: "
                  f"{reset.tau * 1e9:.2f} ns. A 0.3 V start falls to 1 mV in {reset.needed * 1e9:.1f} ns "
@@ -1249,14 +1258,16 @@ def report(found):
                  f"must also charge Cc to {found.cmfb['start_error'] * 1000:.0f} mV from nothing, "
                  f"{reset.cmfb_periods} periods to 1 mV by the estimate of section 10. rst therefore spans "
                  f"{reset.length} periods, rising at the start of a phase 1 and falling at the end of one.\n\n"
-                 f"The power-up estimate does not hold. The ``reset`` bench starts the block uncharged "
-                 f"with its supply ramping: the bias generator's vbp node, pulled down by one 2.5 uA "
-                 f"branch, settles only after about 12 periods, the outputs then sit at the supply, and "
-                 f"the CMFB walks vcmfb up by a few tens of millivolts a period, because Cm shares its "
-                 f"charge with the load gates on vcmfb as well as with Cc. In a trial of that bench with rst "
-                 f"held for 30 periods, on the schematic views at tt, the outputs left the supply after "
-                 f"about 28 periods. A reset of {reset.length} periods "
-                 f"covers the discharge between conversions, not the start after power-up.\n")
+                 f"The power-up estimate does not hold, and {reset.length} periods serve only the reset "
+                 f"between conversions. The ``reset`` bench starts the block uncharged with its supply "
+                 f"ramping: the bias generator's vbp node, pulled down by one 2.5 uA branch, settles only "
+                 f"after about 12 periods, and the CMFB then walks vcmfb up by a few tens of millivolts a "
+                 f"period, because Cm shares its charge with the load gates on vcmfb as well as with Cc. "
+                 f"With rst held for {reset.length} periods the first conversion after power-up fails at "
+                 f"every corner. On the extracted block the power-up start needs {powerup} to leave the "
+                 f"output common mode within 10 mV of the 0.3 V start's. After power-up rst is "
+                 f"therefore held for {POWERUP_RESET} periods, {POWERUP_RESET - POWERUP_NEEDED[worst]} over "
+                 f"the {POWERUP_NEEDED[worst]} of {worst} (integrator datasheet, section 6.1).\n")
 
     parts.append(_title(10, "Switched-capacitor CMFB"))
     parts.append(f"Cc and Cm are {fF(CC)} fF each, so in phase 2 each output carries {fF(CC + CM)} fF, "

@@ -58,7 +58,7 @@ with its numbers, at tt, ss and ff and at the crossings ss_cold and ff_hot.
      - 5 fF each
      - 10
    * - reset length N_RST
-     - 9 periods
+     - 9 periods between conversions, 64 after power-up
      - 9
    * - settling estimate, 0.3 V and 0.9 V steps
      - 2.51 and 2.65 % at tt, 4.21 and 4.39 % at ss, 1.15 and 1.24 % at ff
@@ -478,6 +478,13 @@ while phi2d is low and are never high together. ``rst`` rises at the start
 of a phase 1 and falls at the end of one; while it is high, the DAC logic
 holds ``dp`` and ``dn`` low, so no reference reaches Cs during the reset.
 
+Between conversions ``rst`` spans N_RST = 9 periods. After power-up, and
+after any return of the supply, ``rst`` must stay high for at least 64
+periods once VDD, the references and IBIAS are within range. With nine
+periods there the outputs are released about 250 mV under VCMO and the
+first conversion fails at every corner. The power-up length is set at ss,
+1.62 V and -40 C, where the extracted block needs 51 periods (section 9).
+
 6.2 Layout
 ----------
 
@@ -631,7 +638,8 @@ of ``doc/sizing.rst`` add up to (``tests/test_crosscheck_supply.py`` holds
 While ``rst`` is high, each summing node is tied to VCMI and the two
 outputs to each other, the clocks run, and the CMFB holds the output common
 mode. ``rst`` rises at the start of a phase 1 and falls at the end of one,
-N_RST = 9 periods later (section 9 of ``doc/sizing.rst``). The DAC logic
+N_RST = 9 periods later between conversions (section 9 of
+``doc/sizing.rst``) and 64 periods later after power-up. The DAC logic
 holds ``dp`` and ``dn`` low meanwhile; with a decision held instead, each
 phase 2 kicks the summing nodes by Cs times 0.5 V, and the last kick has
 one phase 1 to decay, which left 4.6 mV at ss.
@@ -686,19 +694,70 @@ row ``reset_diff`` is binding. The two common-mode rows are not met, print
 as stretch rows, and ``unbuilt:case:reset_release`` stays on the pending
 list:
 
-- After power-up the bias generator's ``vbp`` node, pulled down by one
-  2.5 uA branch against the gates of 32 tail fingers, settles only after
-  about 12 periods. The outputs then sit at the supply, and the CMFB walks
-  ``vcmfb`` up by a few tens of millivolts a period, since each Cm shares its
-  5 fF of charge with about 190 fF of load gates as well as with Cc. In a
-  trial of the bench with ``rst`` held for 30 periods, on the schematic views
-  at tt, the outputs left the supply after about 28 periods. Nine periods
-  cover the discharge between conversions, not the start after power-up.
+- After power-up nine periods of ``rst`` are too few, and the first
+  conversion fails at every corner. The bias generator's ``vbp`` node,
+  pulled down by one 2.5 uA branch against the gates of 32 tail fingers,
+  settles only after about 12 periods. At the release after nine periods
+  ``vcmfb`` is still under 0.1 V and the outputs sit 238 to 255 mV under
+  VCMO at tt, ss, ff and ss -40 C. Held longer, the outputs go to the
+  supply, and the CMFB walks ``vcmfb`` up by a few tens of millivolts a
+  period, since each Cm shares its 5 fF of charge with about 190 fF of load
+  gates as well as with Cc. The common mode settles after 41 to 51 periods,
+  as below.
 - From the 0.3 V start the output common mode settles 12 to 25 mV over VCMO.
   The SC CMFB's balance holds Cc at Cm's voltage only up to the charge that
   its switches leave on the 5 fF plates each cycle; a tenth of a femtocoulomb
   there is 20 mV. Cc and Cm together may add no more than a third of Cs to
   each output (plan section 6.1), which caps them at 5 fF each.
+
+The power-up length comes from the same bench with ``rst`` held longer,
+``signoff sim signoff/integrator_crossings.toml reset --corner C --at
+n_rst=N``, on the extractions of 9c9c9f9, whose layout is that of the run
+named in section 11. The power-up start is ready when it leaves the output
+common mode at the release within 10 mV of where the 0.3 V start leaves it.
+The table gives, at each corner, the least length from which that holds
+at every longer length, and the gap, power-up start less 0.3 V start, one
+period earlier, at that length and at 64 periods, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Least length, periods
+     - Gap one period earlier
+     - Gap at least length
+     - Gap at 64 periods
+   * - tt
+     - 41
+     - -32.0
+     - -9.5
+     - -0.07
+   * - ss
+     - 44
+     - -22.1
+     - -6.5
+     - 0.01
+   * - ff
+     - 45
+     - 10.1
+     - 8.1
+     - 0.06
+   * - ss -40 C
+     - 51
+     - -14.5
+     - -3.8
+     - 0.00
+
+That the gap stays inside 10 mV past each least length comes from one run
+per corner of a copy of the deck whose control section held ``rst`` for 100
+periods and read the common mode at the end of every phase 1; the copy is
+not kept. The common mode rings once as it settles, so at ff the gap is
+already inside at 42 and 43 periods and at ss -40 C at 45, before it leaves
+again. The worst corner, ss -40 C, sets the power-up reset at 64 periods,
+13 over its 51. At 64 periods the differential residue from power-up is
+0.32, 0.70, 0.18 and 0.74 mV at tt, ss, ff and ss -40 C, inside the
+``reset_diff`` row.
 
 The reset bench holds the input at zero. With the largest input held through
 the reset instead, the release run of ``doc/corner_crossings.rst`` (section
