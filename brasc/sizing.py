@@ -1248,9 +1248,8 @@ def report(found):
     parts.append(_title(9, "Reset"))
     reset = found.reset
     worst = max(POWERUP_NEEDED, key=POWERUP_NEEDED.get)
-    needs = [f"{periods} at {name}" for name, periods in POWERUP_NEEDED.items()]
-    needs[0] = needs[0].replace(" at ", " periods at ", 1)
-    powerup = ", ".join(needs[:-1]) + " and " + needs[-1]
+    *powerup_corners, last_corner = POWERUP_NEEDED
+    *powerup_periods, last_periods = POWERUP_NEEDED.values()
     parts.append(f"The loop opposes the discharge of Cint, which decays with tau = Cint ((Rs/2)(1 + gm Rin) "
                  f"+ Rin) at ss -40 C (DR17), Rs being the output short and Rin the input reset switch: "
                  f"{reset.tau * 1e9:.2f} ns. A 0.3 V start falls to 1 mV in {reset.needed * 1e9:.1f} ns "
@@ -1264,7 +1263,9 @@ def report(found):
                  f"after about 12 periods, and the CMFB then walks vcmfb up by a few tens of millivolts a "
                  f"period, because Cm shares its charge with the load gates on vcmfb as well as with Cc. "
                  f"With rst held for {reset.length} periods the first conversion after power-up fails at "
-                 f"every corner. On the extracted block the power-up start needs {powerup} to leave the "
+                 f"every corner. On the extracted block the power-up start needs "
+                 f"{', '.join(map(str, powerup_periods))} and {last_periods} periods at "
+                 f"{', '.join(powerup_corners)} and {last_corner} to leave the "
                  f"output common mode within 10 mV of the 0.3 V start's. After power-up rst is "
                  f"therefore held for {POWERUP_RESET} periods, {POWERUP_RESET - POWERUP_NEEDED[worst]} over "
                  f"the {POWERUP_NEEDED[worst]} of {worst} (integrator datasheet, section 6.1).\n")
